@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation, and fixed. A second review of the plan and the specification
+added the cases marked R2. Each row names the run that covers it. Runs that
+do not exist yet are on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A tapered buffer chain peaks at 0.73 to 0.85 V within a 47.6 ps
+       pulse at ss_cold, where the switch needs about 0.9 V to conduct.
+     - high
+     - One inverting stage per phase driven straight from an active-low LO
+       pin. The enable acts through a PMOS header and a gate pull-down,
+       outside the pulse path.
+     - ``gate_peak_v`` and ``gate_on_ps`` from the receive bench at every
+       corner, and the gain and function_corners rows.
+   * - DR2
+     - A chain sized for those edges switches about 415 fF per phase and
+       takes the receiver to 23.2 mW at tt, over the 21 mW row.
+     - high
+     - The single stage of DR1. VDDLO is its own pin so that the LO power
+       is read apart.
+     - The power row at tt, and ``lo_mw`` from the receive bench.
+   * - DR3
+     - The Icarus shim writes the inputs before any always block waits, so
+       EN low from t = 0 never resets the sequencer and READY never rises.
+     - high
+     - The wakeup and powerdown decks start EN high and pull it low at
+       20 ns. Both read CLAMP and BIAS_EN in the reset state, and a wrong
+       level voids the run.
+     - wakeup and powerdown benches (their post checks the levels).
+   * - DR4
+     - A TIA biased while the clamp holds its outputs pushes its imbalance
+       into the 264 kohm VCM node, cuts off its PMOS pair and latches.
+     - high
+     - Each TIA is enabled by BIAS_EN and not CLAMP, through one
+       sg13g2_nor2b_1 in subvane_rx, so it starts from VCM on release.
+     - wakeup bench at every corner. The rail-start run of the startup
+       bench is pending.
+   * - DR5
+     - At the plan's rate a 3 us wake-up run takes 45 minutes, and the
+       whole CI run 440 CPU minutes.
+     - high
+     - Compressed sequence, LO from 350 ns in the wakeup run, which ends
+       1.2 us after EN rises. Each bench's run time is recorded.
+     - Run times in the README. ``make wakeup-long`` for the 5 us record.
+   * - DR6
+     - A Cf ten times too small raises the gain and improves the margins,
+       so no passing item fails and the planted fault is not caught.
+     - high
+     - The model-moving fault is one first-stage load of tia_amp at twice
+       its partner's width, caught by offset_i.
+     - The ``[[fault]]`` entry, pending with its part.
+   * - DR7
+     - With the LO running the switches put a 1 to 2 kohm shunt across each
+       TIA input, which triples the TIA's offset and noise gain.
+     - medium
+     - Counted in the budgets. The LO-running output DC is printed beside
+       the offset row.
+     - ``vout_dc_i_mv`` and ``vout_dc_q_mv`` from the wakeup bench.
+   * - DR8
+     - 880 kohm drawn for the divider falls to 550 kohm at ff_hot, and the
+       sequencer's cells are in no transistor bench.
+     - medium
+     - The divider is 1.41 Mohm nominal. The sequencer's cells join the
+       powerdown bench once the flow exists.
+     - powerdown row at ff_hot. The cells are pending.
+   * - DR9
+     - The rx_core and tia_amp port lists could not be wired together.
+     - medium
+     - rx_core brings out both tails, the four pair drains and the four
+       outputs, and tia_amp takes TAIL, DP, DN, OUTP and OUTN.
+     - Operating point of every bench at tt.
+   * - R2-1
+     - READY at a fixed count can rise while the outputs are still more than
+       5 mV from final, and the wake-up figure (the later of the two) still
+       passes.
+     - high
+     - READY moved from count 32 to count 48 (1.0 us after EN). The project
+       row ready_after_settle fails any run whose outputs settle after
+       READY.
+     - ``ready_margin_ns`` from the wakeup bench at every corner.
+   * - R2-2
+     - A CMFB on the first-stage loads cannot pull outputs that start at
+       VDD back down, and no row holds the rail-start time.
+     - high
+     - The CMFB drives the second-stage PMOS loads, and small bleed currents
+       keep the second stage on while the pair is cut off.
+     - A block run returned from both rails at tt, ss_cold and ff_hot. The
+       startup bench and its row are pending.
+   * - R2-3
+     - A model gain 3 dB low reads -3 dB against a 1 dB maximum and passes.
+     - high
+     - ``model.gain_error_db`` is the absolute difference, tested with the
+       model above and below the transistors.
+     - Pending with the model bench.

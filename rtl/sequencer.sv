@@ -1,0 +1,52 @@
+// Wake-up sequencer: releases the bias, the LNA and the TIA clamp in turn after EN rises, then raises READY.
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int LNA_COUNT   = 8,
+    parameter int CLAMP_COUNT = 16,
+    parameter int READY_COUNT = 48
+) (
+    input  logic CLK,
+    input  logic EN,
+    output logic BIAS_EN,
+    output logic LNA_EN,
+    output logic CLAMP,
+    output logic READY
+);
+
+  logic en_meta, en_sync;
+  logic [5:0] count;
+
+  // EN SYNCHRONISER
+  always_ff @(posedge CLK or negedge EN) begin
+    if (!EN) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
+
+  // SATURATING COUNT
+  always_ff @(posedge CLK or negedge EN) begin
+    if (!EN) count <= '0;
+    else if (en_sync && count != '1) count <= count + 6'd1;
+  end
+
+  // ENABLES
+  always_ff @(posedge CLK or negedge EN) begin
+    if (!EN) begin
+      BIAS_EN <= 1'b0;
+      LNA_EN  <= 1'b0;
+      CLAMP   <= 1'b1;
+      READY   <= 1'b0;
+    end else begin
+      BIAS_EN <= en_sync;
+      LNA_EN  <= en_sync && count >= LNA_COUNT;
+      CLAMP   <= !(en_sync && count >= CLAMP_COUNT);
+      READY   <= en_sync && count >= READY_COUNT;
+    end
+  end
+
+endmodule

@@ -1,0 +1,23 @@
+.subckt lo_buffer LOB G EN VDDLO VSS
+
+* ENABLE INVERTER
+XPE ENB EN VDDLO VDDLO sg13_lv_pmos w=2u l=0.13u ng=1      ; static, slow edge is fine
+XNE ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SUPPLY HEADER
+XPH VS ENB VDDLO VDDLO sg13_lv_pmos w=330u l=0.13u ng=66   ; 3x pull-up, 5 um fingers
+
+* The pulse charge is taken from this local capacitor. Without it the
+* header drop adds about 1 ps to the time constant at ss_cold.
+XCD VS VSS cap_cmim w=40u l=40u                            ; 2.4 pF reservoir
+
+* LO INVERTER
+* The NMOS is kept weak on purpose. Its high trip point starts G early
+* and ends it late, which buys on-time above VCM + VT at ss_cold.
+XP G LOB VS VDDLO sg13_lv_pmos w=100u l=0.13u ng=20        ; pull-up, sets pin load
+XN G LOB VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4           ; skewed pull-down
+
+* GATE HOLD
+XPD G ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; switch off while EN is low
+
+.ends lo_buffer

@@ -1,0 +1,271 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Samples of A cos(2 pi f t + phase) + offset + slope t on an uneven grid.
+proc sampled {amplitude phase_deg frequency from to {offset 0.0} {slope 0.0}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    set time $from
+    set step [expr {($to - $from) / 2000.0}]
+    set index 0
+    while {$time <= $to} {
+        lappend times $time
+        lappend values [expr {$amplitude * cos(2 * $pi * $frequency * $time + $phase_deg * $pi / 180) + $offset + $slope * ($time - $from)}]
+        set time [expr {$time + $step * (0.5 + ($index % 3) * 0.5)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+# TABLE FILES
+
+test table-good {a wrdata table reads into named columns} -body {
+    set table [measure::read_table [file join $cases table_good.dat]]
+    list [dict keys $table] [measure::column $table b]
+} -result {{time a b} {-2.0 -2.5 -3.0}}
+
+test table-garbled {a field that is not a number fails} -body {
+    measure::read_table [file join $cases table_garbled.dat]
+} -returnCodes error -match glob -result {*'nan' where a number belongs}
+
+test table-short-row {a row with a missing field fails} -body {
+    measure::read_table [file join $cases table_short_row.dat]
+} -returnCodes error -match glob -result {*row 2 has 2 fields, not 3}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_table.dat]
+} -returnCodes error -match glob -result {no table at *}
+
+test table-column-missing {a missing column fails} -body {
+    measure::column [measure::read_table [file join $cases table_good.dat]] out_ip
+} -returnCodes error -match glob -result {the table has no column out_ip*}
+
+test values-garbled {a values line with more than a name and a number fails} -body {
+    measure::read_values [file join $cases values_garbled.txt]
+} -returnCodes error -match glob -result {*not a name and a number: rise0 1e-12 extra}
+
+# TONE AND CROSSINGS
+
+test tone-known {amplitude and phase of a known tone on a drifting offset} -body {
+    lassign [sampled 0.07 30 4e6 150e-9 400e-9 0.3 2e5] times values
+    lassign [measure::tone $times $values 4e6] amplitude phase
+    list [near $amplitude 0.07 1e-6] [near $phase 30 1e-3]
+} -result {1 1}
+
+test tone-sign {a lagging tone gives a negative phase} -body {
+    lassign [sampled 0.035 -30 4e6 150e-9 400e-9] times values
+    lassign [measure::tone $times $values 4e6] amplitude phase
+    list [near $amplitude 0.035 1e-6] [near $phase -30 1e-3]
+} -result {1 1}
+
+test tone-short {too few samples fail} -body {
+    measure::tone {0 1 2} {0 1 0} 4e6
+} -returnCodes error -match glob -result {*eight or more samples*}
+
+test crossing-edges {rising and falling crossings are told apart and interpolated} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    list [measure::crossing $times $values 0.25 rise] [measure::crossing $times $values 0.25 fall] \
+        [measure::last_crossing $times $values 0.25 rise]
+} -result {0.25 1.75 2.25}
+
+test crossing-none {a level never reached fails} -body {
+    measure::crossing {0 1 2} {0 0.1 0.2} 0.5 rise
+} -returnCodes error -match glob -result {*never makes a rise crossing*}
+
+# RECEIVE
+
+test receive-quadrature {Q leading I by 90 degrees reads +90, and the lower gain is taken} -body {
+    lassign [sampled 0.0707 10 4e6 0 400e-9] times vi
+    lassign [sampled 0.1 100 4e6 0 400e-9] - vq
+    set figures [measure::receive [dict create time $times vi $vi vq $vq] 4e6 3.162e-3 150e-9]
+    list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-4] \
+        [near [dict get $figures quadrature_deg] 90 1e-3]
+} -result {1 1}
+
+test receive-swapped {swapped channels read -90 degrees, and the lower gain is still taken} -body {
+    lassign [sampled 0.1 10 4e6 0 400e-9] times vi
+    lassign [sampled 0.0707 -80 4e6 0 400e-9] - vq
+    set figures [measure::receive [dict create time $times vi $vi vq $vq] 4e6 3.162e-3 150e-9]
+    list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-4] \
+        [near [dict get $figures quadrature_deg] -90 1e-3]
+} -result {1 1}
+
+# NOISE FIGURE
+
+test noise-figure-3db {twice the source's noise at 290 K reads 3.01 dB} -body {
+    set density [expr {sqrt(2 * 4 * 1.380649e-23 * 290 * 50)}]
+    near [measure::noise_figure $density 50 16.85] 3.0103 1e-3
+} -result 1
+
+test noise-figure-hot {at 105 C the source's own share is counted at 378 K} -body {
+    set density [expr {sqrt(4 * 1.380649e-23 * 50 * (378.15 + 290))}]
+    near [measure::noise_figure $density 50 105] 3.0103 1e-3
+} -result 1
+
+test noise-figure-garbled {a density that is not a number fails} -body {
+    measure::noise_figure nan 50 27
+} -returnCodes error -match glob -result {*positive density*}
+
+test noise-figure-low {a density below the source's own fails} -body {
+    measure::noise_figure 1e-10 50 27
+} -returnCodes error -match glob -result {*below the source's own*}
+
+# S11
+
+test s11-worst-both-orders {the worst S11 in the band is taken, whichever comes first} -body {
+    # port voltage (1 + S11) / 2 for S11 = -20 dB and -8 dB, and -3 dB out of band
+    set good [expr {(1 + 0.1) / 2}]
+    set bad [expr {(1 + pow(10, -8 / 20.0)) / 2}]
+    set outside [expr {(1 + pow(10, -3 / 20.0)) / 2}]
+    list [near [measure::worst_s11 {5.1e9 5.2e9 5.3e9} [list $outside $good $bad] {0 0 0} 5.15e9 5.35e9] -8 1e-6] \
+        [near [measure::worst_s11 {5.2e9 5.3e9 5.4e9} [list $bad $good $outside] {0 0 0} 5.15e9 5.35e9] -8 1e-6]
+} -result {1 1}
+
+test s11-empty-band {no point in the band fails} -body {
+    measure::worst_s11 {1e9 2e9} {0.5 0.5} {0 0} 5.15e9 5.35e9
+} -returnCodes error -match glob -result {no frequency lies between*}
+
+# I/Q
+
+proc ideal_iq {} {
+    set period [expr {1 / 5.25e9}]
+    set responses [dict create 0 {1.0 0.0} 180 {-1.0 0.0} 90 {1.0 0.0} 270 {-1.0 0.0}]
+    set centres [dict create]
+    set widths [dict create]
+    foreach phase {0 90 180 270} {
+        dict set centres $phase [expr {$phase / 360.0 * $period}]
+        dict set widths $phase [expr {$period / 4}]
+    }
+    return [list $responses $centres $widths $period]
+}
+
+test iq-ideal {matched paths and exact quarter-period pulses give no error} -body {
+    lassign [ideal_iq] responses centres widths period
+    set figures [measure::iq_error $responses $centres $widths $period]
+    list [near [dict get $figures gain_error_db] 0 1e-9] [near [dict get $figures phase_error_deg] 0 1e-9]
+} -result {1 1}
+
+test iq-skew {Q pulses 1 ps late give 1.89 degrees} -body {
+    lassign [ideal_iq] responses centres widths period
+    dict set centres 90 [expr {[dict get $centres 90] + 1e-12}]
+    dict set centres 270 [expr {[dict get $centres 270] + 1e-12}]
+    near [dict get [measure::iq_error $responses $centres $widths $period] phase_error_deg] 1.89 1e-6
+} -result 1
+
+test iq-sign {a baseband Q lag cancels an equal advance from late Q pulses} -body {
+    lassign [ideal_iq] responses centres widths period
+    set lag [expr {-1.89 * acos(-1) / 180}]
+    dict set responses 90 [list [expr {cos($lag)}] [expr {sin($lag)}]]
+    dict set responses 270 [list [expr {-cos($lag)}] [expr {-sin($lag)}]]
+    dict set centres 90 [expr {[dict get $centres 90] + 1e-12}]
+    dict set centres 270 [expr {[dict get $centres 270] + 1e-12}]
+    near [dict get [measure::iq_error $responses $centres $widths $period] phase_error_deg] 0 1e-6
+} -result 1
+
+test iq-gain-both-orders {a 0.1 dB gain step reads 0.1 dB whichever channel is larger} -body {
+    lassign [ideal_iq] responses centres widths period
+    set up [expr {pow(10, 0.1 / 20)}]
+    set high_q [dict replace $responses 90 [list $up 0.0] 270 [list -$up 0.0]]
+    set high_i [dict replace $responses 0 [list $up 0.0] 180 [list -$up 0.0]]
+    list [near [dict get [measure::iq_error $high_q $centres $widths $period] gain_error_db] 0.1 1e-9] \
+        [near [dict get [measure::iq_error $high_i $centres $widths $period] gain_error_db] 0.1 1e-9]
+} -result {1 1}
+
+test iq-width {wider Q pulses count as Q gain} -body {
+    lassign [ideal_iq] responses centres widths period
+    dict set widths 90 [expr {$period * 0.27}]
+    dict set widths 270 [expr {$period * 0.27}]
+    set expected [expr {20 * log10(sin(acos(-1) * 0.27) / sin(acos(-1) * 0.25))}]
+    near [dict get [measure::iq_error $responses $centres $widths $period] lo_gain_db] $expected 1e-9
+} -result 1
+
+test iq-missing {a missing phase fails} -body {
+    lassign [ideal_iq] responses centres widths period
+    measure::iq_error [dict remove $responses 270] $centres $widths $period
+} -returnCodes error -match glob -result {*responses for the 270 degree phase}
+
+# SETTLING AND WAKE-UP
+
+# EN falls at 20 ns and rises at 200 ns, READY rises at ready, each output settles exponentially after release.
+proc wake_table {ready release {clamp_before 1.2} {settle_tau 50e-9}} {
+    set table [dict create]
+    foreach name {time en ready clamp bias_en out_ip out_in out_qp out_qn} {
+        dict set table $name {}
+    }
+    for {set step 0} {$step <= 1400} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set decay [expr {$time < $release ? 1.0 : exp(-($time - $release) / $settle_tau)}]
+        dict lappend table time $time
+        dict lappend table en [expr {($time < 20e-9 || $time >= 200e-9) ? 1.2 : 0.0}]
+        dict lappend table ready [expr {$time >= $ready ? 1.2 : 0.0}]
+        dict lappend table clamp [expr {$time < 200e-9 ? $clamp_before : 0.0}]
+        dict lappend table bias_en [expr {$time >= 250e-9 ? 1.2 : 0.0}]
+        dict lappend table out_ip [expr {0.30 + 0.2 * $decay}]
+        dict lappend table out_in [expr {0.29 - 0.2 * $decay}]
+        dict lappend table out_qp [expr {0.30 + 0.1 * $decay}]
+        dict lappend table out_qn [expr {0.30}]
+    }
+    return $table
+}
+
+test settled-worst-trace {the slower trace sets the settling time, in either order} -body {
+    set times {0 1 2 3 4 5 6 7 8 9}
+    set fast {1 0 0 0 0 0 0 0 0 0}
+    set slow {1 1 1 1 0 0 0 0 0 0}
+    list [lindex [measure::settled $times [list $fast $slow] 0.1 3] 0] \
+        [lindex [measure::settled $times [list $slow $fast] 0.1 3] 0]
+} -result {4 4}
+
+test settled-unsettled {a trace outside its band at the end fails} -body {
+    measure::settled {0 1 2 3 4} {{0 0 0 0 1}} 0.1 2
+} -returnCodes error -match glob -result {*outside its band at the end*}
+
+test wakeup-ready-late {READY after settling gives the READY time and a positive margin} -body {
+    set figures [measure::wakeup [wake_table 1000e-9 400e-9] 1.2 5e-3 250e-9]
+    # 0.2 V decays below 5 mV after 50 ns * ln(40) = 184.4 ns
+    list [near [dict get $figures time_us] 0.8 1e-3] [near [dict get $figures settle_us] 0.3844 2e-3] \
+        [expr {[dict get $figures ready_margin_ns] > 0}] [near [dict get $figures vout_dc_i_mv] 10 1e-3]
+} -result {1 1 1 1}
+
+test wakeup-ready-early {READY before settling gives the settling time and a negative margin} -body {
+    set figures [measure::wakeup [wake_table 500e-9 400e-9 1.2 100e-9] 1.2 5e-3 250e-9]
+    # 0.2 V decays below 5 mV after 100 ns * ln(40) = 368.9 ns
+    list [near [dict get $figures time_us] 0.5689 2e-3] [expr {[dict get $figures ready_margin_ns] < 0}]
+} -result {1 1}
+
+test wakeup-drift {a step after 1.2 us shows as drift, with its sign} -body {
+    set table [wake_table 1000e-9 400e-9]
+    # stretch the run to 2 us with the last levels held, then move out_qp by 2 mV at 1.5 us
+    foreach name [dict keys $table] {
+        set column [dict get $table $name]
+        for {set step 1401} {$step <= 2000} {incr step} {
+            lappend column [expr {$name eq "time" ? $step * 1e-9 : [lindex $column end]}]
+        }
+        dict set table $name $column
+    }
+    dict set table out_qp [lmap time [dict get $table time] value [dict get $table out_qp] {
+        expr {$time > 1.5e-6 ? $value + 0.002 : $value}
+    }]
+    set figures [measure::wakeup $table 1.2 5e-3 250e-9]
+    list [near [dict get $figures drift_q_mv] 2.0 0.01] [near [dict get $figures drift_i_mv] 0 0.01]
+} -result {1 1}
+
+test wakeup-not-reset {CLAMP low before EN rises voids the run} -body {
+    measure::wakeup [wake_table 1000e-9 400e-9 0.0] 1.2 5e-3 250e-9
+} -returnCodes error -match glob -result {clamp is at 0.0 V in power-down*}
+
+test reset-levels {BIAS_EN high in power-down voids the run} -body {
+    measure::check_reset 1.2 0.6 1.2
+} -returnCodes error -match glob -result {bias_en is at 0.6 V in power-down*}
+
+cleanupTests
