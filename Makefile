@@ -51,3 +51,12 @@ blocks: build/blocks/.spiceinit
 	  (cd build/blocks && SPICE_USERINIT_DIR=. ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
 	  echo "$$name: build/blocks/$$name.log"; \
 	done
+
+# LONG WAKE-UP RECORD
+# Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and
+# drift_q_mv among them, go into runs/wakeup_long.txt, which is committed.
+
+wakeup-long: rtl
+	signoff sim runs/wakeup_long.toml wakeup --corner tt,ss_cold --at tstop=5.2u | tee build/wakeup_long.log
+	{ echo "# make wakeup-long at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	  grep -E '^wakeup (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt

@@ -18,10 +18,12 @@ VLNA lna_en 0 {vdd}
 VCLAMP clamp 0 0
 
 * LO: HELD FOR AC, ACTIVE-LOW 25% PULSES FOR THE TRANSIENT
-VLO0   lo0   0 dc {vdd*(1-on0)}   pulse({vdd} 0 {0.25*period} {edge} {edge} {period/4-edge} {period})
-VLO90  lo90  0 dc {vdd*(1-on90)}  pulse({vdd} 0 {0.50*period} {edge} {edge} {period/4-edge} {period})
-VLO180 lo180 0 dc {vdd*(1-on180)} pulse({vdd} 0 {0.75*period} {edge} {edge} {period/4-edge} {period})
-VLO270 lo270 0 dc {vdd*(1-on270)} pulse({vdd} 0 {1.00*period} {edge} {edge} {period/4-edge} {period})
+* The hold is the pulse's idle level, not a DC value, because an operating
+* point that falls back to a transient one takes the pulse's first level.
+VLO0   lo0   0 pulse({vdd*(1-on0)} 0 {0.25*period} {edge} {edge} {period/4-edge} {period})
+VLO90  lo90  0 pulse({vdd*(1-on90)} 0 {0.50*period} {edge} {edge} {period/4-edge} {period})
+VLO180 lo180 0 pulse({vdd*(1-on180)} 0 {0.75*period} {edge} {edge} {period/4-edge} {period})
+VLO270 lo270 0 pulse({vdd*(1-on270)} 0 {1.00*period} {edge} {edge} {period/4-edge} {period})
 RLO0   lo0   lob0   50
 RLO90  lo90  lob90  50
 RLO180 lo180 lob180 50

@@ -69,6 +69,35 @@ that the LNA delivers through Cc, read as the voltage across Cc. That reads
 2.42 dB at tt. The RF node figure is still printed as ``nf_rf_node_db``. Run:
 ``signoff sim signoff/subvane.toml lna_noise --corner tt``.
 
+Held LO lost in an operating-point fallback
+-------------------------------------------
+
+In 4 of 30 mismatch samples of the iq bench at ss_cold, some AC runs gave no
+baseband response. Their operating point had not converged and had fallen
+back to a transient one, which takes a pulse source's first level (VDD) and
+not its DC value, so the switch meant to be held on was off. The iq bench
+now holds a switch on through the pulse's idle level. Run: ``signoff sim
+signoff/subvane.toml iq --corner ss_cold``, 30 samples, before and after.
+
+Bias start-up with a second stable state
+----------------------------------------
+
+While the failing iq samples were traced, the bias start-up was read and
+found to pull its sense node down only while the kick was on. A sense node
+left high with no core current then holds, so the zero-current state is a
+second stable state at DC. It was not seen in a run. The weak pull-down is
+now on whenever the bias is enabled, so only the running state holds, at the
+cost of the pull-down's small current.
+
+LNA noise figure at ss_hot
+--------------------------
+
+With the LNA at 5 mA nominal the constant-gm bias gives it 3.75 mA at
+ss_hot, and ``lna_noise`` read 3.9975 dB there against the 4 dB row. The
+mirror ratio went from 1:92 to 1:120, about 6.5 mA at tt, and ss_hot now
+reads 3.75 dB. The supply power at tt stays far under 21 mW. Run:
+``signoff sim signoff/subvane.toml lna_noise s11`` at each corner.
+
 LO pin load over its range at ff_cold
 -------------------------------------
 

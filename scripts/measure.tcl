@@ -11,15 +11,20 @@ proc measure::is_number {word} {
     regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word
 }
 
-# Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
-# Returns a dict from column name to its list of numbers.
-proc measure::read_table {path} {
+proc measure::read_text {path what} {
     if {![file readable $path]} {
-        error "no table at $path"
+        error "no $what at $path"
     }
     set stream [open $path r]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+# Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
+# Returns a dict from column name to its list of numbers.
+proc measure::read_table {path} {
+    set text [read_text $path table]
     set lines [lmap line [split $text \n] {
         if {[string trim $line] eq ""} continue
         set line
@@ -61,12 +66,7 @@ proc measure::column {table name} {
 
 # Reads lines 'name value' as written by the benches' echo commands.
 proc measure::read_values {path} {
-    if {![file readable $path]} {
-        error "no values at $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [read_text $path values]
     set values [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue

@@ -17,10 +17,11 @@ XMPOFF pbias EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMNOFF nbias enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * START-UP
-* The sense node is pulled up by a copy of the core current and down only
-* while the kick is on, so the circuit draws nothing once the loop runs.
+* The sense node is pulled down weakly whenever the bias is enabled, so the
+* zero-current state can't hold even at DC. The core copy overpowers the
+* pull-down once the loop runs, at the cost of its small current.
 XMPS run pbias VDD VDD sg13_lv_pmos w=4u l=1u
-XMNS run kick VSS VSS sg13_lv_nmos w=0.15u l=8u           ; weak, loses to the copy
+XMNS run EN VSS VSS sg13_lv_nmos w=0.15u l=8u             ; weak, loses to the copy
 XMNR run enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; clears the sense node
 XCRUN run VSS cap_cmim w=5u l=5u                          ; holds run low at power-up
 XMPK1 norp run VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -12,7 +12,7 @@ XCCAS casc VSS cap_cmim w=20u l=20u                   ; 600 fF RF ground
 * BIAS MIRROR
 * The enable switch sits in the diode's source so that its drop matches the
 * Ls drop under M1. A switch in the drain starves the diode at ss_cold.
-XMB IREF IREF foot VSS sg13_lv_nmos w=1.3u l=0.13u    ; 1:92 of M1, about 5 mA
+XMB IREF IREF foot VSS sg13_lv_nmos w=1.0u l=0.13u    ; 1:120 of M1, about 6.5 mA for NF at ss_hot
 XMSW foot EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XRB IREF gate VSS rppd w=0.5u l=40u                   ; 21 kohm, noise isolation
 XMPD gate enb VSS VSS sg13_lv_nmos w=1u l=0.13u       ; gate pull-down
