@@ -101,16 +101,15 @@ reads 3.75 dB. The supply power at tt stays far under 21 mW. Run:
 Operating points that fell back to a transient
 ----------------------------------------------
 
-In the first whole sign-off run, 10 of 150 offset runs, 18 of 150 iq runs and
-the lna_noise and s11 runs at ss_cold found their operating point only
-through ngspice's transient fallback, after gmin and source stepping failed.
-Several nodes have no DC path in some states (the RF node with every switch
+In the first whole sign-off run, 10 of 150 offset runs and 18 of 150 iq runs
+(all at ss_cold), the lna_noise run at ss_cold and one s11 run found their
+operating point only through ngspice's transient fallback, after gmin and
+source stepping failed. Several nodes have no DC path in some states (the RF node with every switch
 open, a disabled buffer's supply node). Every node now has 1 Tohm to ground
-(rshunt, at most 0.3 nA in all), and source stepping converges. At ss_cold
-the offset runs and lna_noise no longer fall back, and one of the 30 iq runs
-still does in one of its four AC runs, whose held switch is set through the
-pulse's idle level. Runs: ``make test`` at commit 3e7a14c, then ``signoff
-sim`` of offset, iq and lna_noise at ss_cold.
+(rshunt, at most 0.3 nA in all), and source stepping converges. In the
+CI run on cee3eed one iq run at ss_cold still falls back, in one of its
+four AC runs, whose held switch is set through the pulse's idle level.
+Runs: ``make test`` at commits 3e7a14c and cee3eed.
 
 LO pin load over its range at ff_cold
 -------------------------------------
