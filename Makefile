@@ -57,6 +57,7 @@ blocks: build/blocks/.spiceinit
 # drift_q_mv among them, go into runs/wakeup_long.txt, which is committed.
 
 wakeup-long: rtl
-	signoff sim runs/wakeup_long.toml wakeup --corner tt,ss_cold --at tstop=5.2u | tee build/wakeup_long.log
-	{ echo "# make wakeup-long at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	commit=$$(git rev-parse --short HEAD); \
+	signoff sim runs/wakeup_long.toml wakeup --corner tt,ss_cold --at tstop=5.2u | tee build/wakeup_long.log; \
+	{ echo "# make wakeup-long at commit $$commit, $$(date -u +%Y-%m-%d)"; \
 	  grep -E '^wakeup (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt
