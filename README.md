@@ -83,4 +83,4 @@ Measured in the same CI run, on a machine with 8 cores, with one ngspice thread 
 | wakeup | 1802 s (1457 to 2105 s over the corners) | 5 |
 | powerdown | 9 s at ff_hot | 1 |
 
-The whole CI run took 41 minutes of wall-clock time and 188 CPU minutes, within the plan's 200 CPU minutes. On a 2-core machine it would take about 95 minutes. The wakeup bench carries `minutes = 60` because its runs exceed 20 minutes. A 5 us wake-up (`make wakeup-long`) takes about three CPU hours a corner, and its record is not committed yet.
+The whole CI run took 41 minutes of wall-clock time and 188 CPU minutes, within the plan's 200 CPU minutes. On a 2-core machine it would take about 95 minutes. The wakeup bench carries `minutes = 60` because its runs exceed 20 minutes. A 5 us wake-up (`make wakeup-long`) took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch.
