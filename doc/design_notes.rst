@@ -123,6 +123,8 @@ ff_cold.
 Open points from the block runs
 -------------------------------
 
+Both come from ``benches/block/lo_buffer_pulse.sp`` at tt and ff_cold.
+
 - The switch gate overshoots its supply by up to 0.11 V at ff_cold (1.43 V
   on 1.32 V), from the LO edge coupling through the buffer. The gate oxide
   limit has not been checked.

@@ -96,8 +96,8 @@ do not exist yet are on ``signoff/pending``.
      - high
      - The CMFB drives the second-stage PMOS loads, and small bleed currents
        keep the second stage on while the pair is cut off.
-     - A block run returned from both rails at tt, ss_cold and ff_hot. The
-       startup bench and its row are pending.
+     - ``benches/block/tia_cm_start_tt.sp`` returned from both rails at tt,
+       ss_cold and ff_hot. The startup bench and its row are pending.
    * - R2-3
      - A model gain 3 dB low reads -3 dB against a 1 dB maximum and passes.
      - high
