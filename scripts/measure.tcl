@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require math::linearalgebra
 
 namespace eval measure {
     variable boltzmann 1.380649e-23
@@ -116,46 +117,6 @@ proc measure::mean {times values} {
     return [expr {$area / $span}]
 }
 
-# Solves a small dense system by Gaussian elimination with partial pivoting.
-proc measure::solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            error "the fit is singular"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set other $column} {$other < $size} {incr other} {
-                lset matrix $row $other [expr {[lindex $matrix $row $other] - $factor * [lindex $matrix $column $other]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set other [expr {$row + 1}]} {$other < $size} {incr other} {
-            set sum [expr {$sum - [lindex $matrix $row $other] * [lindex $result $other]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
 # Least-squares fit of A cos(2 pi f t + phase) plus an offset and a slope.
 # Returns {amplitude phase_deg}. The slope keeps a settling tail out of the tone.
 proc measure::tone {times values frequency} {
@@ -175,7 +136,16 @@ proc measure::tone {times values frequency} {
             }
         }
     }
-    lassign [solve $matrix $vector] cosine sine
+    # solvePGauss returns Inf or NaN for a singular system rather than failing.
+    if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
+        error "the tone fit failed: $solution"
+    }
+    foreach coefficient $solution {
+        if {[regexp -nocase {inf|nan} $coefficient]} {
+            error "the tone fit is singular"
+        }
+    }
+    lassign $solution cosine sine
     set amplitude [expr {hypot($cosine, $sine)}]
     set phase [expr {atan2(-$sine, $cosine) * 180.0 / acos(-1)}]
     return [list $amplitude $phase]

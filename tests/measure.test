@@ -71,6 +71,10 @@ test tone-short {too few samples fail} -body {
     measure::tone {0 1 2} {0 1 0} 4e6
 } -returnCodes error -match glob -result {*eight or more samples*}
 
+test tone-singular {samples all at one instant give no fit} -body {
+    measure::tone [lrepeat 10 1e-7] [lrepeat 10 0.5] 4e6
+} -returnCodes error -match glob -result {*singular*}
+
 test crossing-edges {rising and falling crossings are told apart and interpolated} -body {
     set times {0 1 2 3 4}
     set values {0 1 0 1 0}
