@@ -138,7 +138,7 @@ proc measure::tone {times values frequency} {
     }
     # solvePGauss returns Inf or NaN for a singular system rather than failing.
     if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
-        error "the tone fit failed: $solution"
+        error "the tone fit is singular ($solution)"
     }
     foreach coefficient $solution {
         if {[regexp -nocase {inf|nan} $coefficient]} {
