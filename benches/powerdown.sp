@@ -50,7 +50,8 @@ let idd_ua = -(idd+iddlo)*1e6
 print idd_ua
 meas tran clamp find v(xip.clamp) at=2.5u
 meas tran bias_en find v(xip.bias_en) at=2.5u
-echo "clamp $&clamp" > levels.txt
+echo "ready_awake $&ready_awake_v" > levels.txt
+echo "clamp $&clamp" >> levels.txt
 echo "bias_en $&bias_en" >> levels.txt
 .endc
 .end

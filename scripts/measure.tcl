@@ -195,8 +195,8 @@ proc measure::last_crossing {times values level direction} {
     return $found
 }
 
-# Time from which every trace stays within band of its final value, the mean over the last 'tail' seconds.
-proc measure::settled {times traces band tail} {
+# Time from which every trace stays within band of its final value, the mean from 'from' to the end.
+proc measure::settled {times traces band from} {
     set end [lindex $times end]
     set settled [lindex $times 0]
     set finals {}
@@ -204,7 +204,7 @@ proc measure::settled {times traces band tail} {
         if {[llength $trace] != [llength $times]} {
             error "a trace has [llength $trace] samples against [llength $times] times"
         }
-        lassign [window $times $trace [expr {$end - $tail}] $end] tail_times tail_values
+        lassign [window $times $trace $from $end] tail_times tail_values
         set final [mean $tail_times $tail_values]
         lappend finals $final
         for {set index [expr {[llength $times] - 1}]} {$index >= 0} {incr index -1} {
@@ -326,28 +326,43 @@ proc measure::iq_error {responses centres widths period} {
 }
 
 # Wake-up: EN, READY, CLAMP, BIAS_EN and the four outputs from one transient.
-proc measure::wakeup {table vdd band tail} {
+# The final values are the means from READY to the end, which must span at least 'window'.
+proc measure::wakeup {table vdd band window} {
     set times [column $table time]
     set half [expr {$vdd / 2.0}]
     set enable [last_crossing $times [column $table en] $half rise]
     set before [index_before $times [expr {$enable - 1e-9}]]
     check_reset [lindex [column $table clamp] $before] [lindex [column $table bias_en] $before] $vdd
     set ready [crossing $times [column $table ready] $half rise $enable]
-    set traces [lmap name {out_ip out_in out_qp out_qn} {column $table $name}]
-    lassign [settled $times $traces $band $tail] settle finals
-    lassign $finals ip in qp qn
-    # Drift: final DC against the DC over the 250 ns that end 1.2 us after EN.
-    set early_end [expr {$enable + 1.2e-6}]
-    set drifts {}
-    foreach {plus minus final} [list out_ip out_in [expr {$ip - $in}] out_qp out_qn [expr {$qp - $qn}]] {
-        set difference [lmap a [column $table $plus] b [column $table $minus] {expr {$a - $b}}]
-        lassign [window $times $difference [expr {$early_end - $tail}] $early_end] early_times early_values
-        lappend drifts [expr {($final - [mean $early_times $early_values]) * 1e3}]
+    set span [expr {[lindex $times end] - $ready}]
+    if {$span < $window} {
+        error [format "the run ends %.1f ns after READY, short of the %.1f ns final-value window" [expr {$span * 1e9}] [expr {$window * 1e9}]]
     }
-    return [dict create drift_i_mv [lindex $drifts 0] drift_q_mv [lindex $drifts 1] time_us [expr {(max($ready, $settle) - $enable) * 1e6}] \
+    set traces [lmap name {out_ip out_in out_qp out_qn} {column $table $name}]
+    lassign [settled $times $traces $band $ready] settle finals
+    lassign $finals ip in qp qn
+    return [dict create time_us [expr {(max($ready, $settle) - $enable) * 1e6}] \
         ready_margin_ns [expr {($ready - $settle) * 1e9}] ready_us [expr {($ready - $enable) * 1e6}] \
         settle_us [expr {($settle - $enable) * 1e6}] \
         vout_dc_i_mv [expr {($ip - $in) * 1e3}] vout_dc_q_mv [expr {($qp - $qn) * 1e3}]]
+}
+
+# Drift of each differential output: its final DC against the DC over the 'span' that ends 'at' after EN.
+proc measure::drift {table vdd at span} {
+    set times [column $table time]
+    set enable [last_crossing $times [column $table en] [expr {$vdd / 2.0}] rise]
+    set early_end [expr {$enable + $at}]
+    if {$early_end >= [lindex $times end] - $span} {
+        error [format "the run ends before %.2f us after EN, too short to show drift" [expr {($at + $span) * 1e6}]]
+    }
+    set drifts {}
+    foreach {plus minus} {out_ip out_in out_qp out_qn} {
+        set difference [lmap a [column $table $plus] b [column $table $minus] {expr {$a - $b}}]
+        lassign [window $times $difference [expr {$early_end - $span}] $early_end] early_times early_values
+        lassign [window $times $difference [expr {[lindex $times end] - $span}] [lindex $times end]] late_times late_values
+        lappend drifts [expr {([mean $late_times $late_values] - [mean $early_times $early_values]) * 1e3}]
+    }
+    return [dict create drift_i_mv [lindex $drifts 0] drift_q_mv [lindex $drifts 1]]
 }
 
 # CLAMP high and BIAS_EN low show that EN low has reset the sequencer.
@@ -357,6 +372,13 @@ proc measure::check_reset {clamp bias_en vdd} {
     }
     if {$bias_en > 0.1 * $vdd} {
         error "bias_en is at $bias_en V in power-down, so the sequencer was not reset"
+    }
+}
+
+# READY high before EN falls shows that the power-down was entered from the active state.
+proc measure::check_awake {ready vdd} {
+    if {$ready < 0.9 * $vdd} {
+        error "ready is at $ready V before EN falls, so the receiver never woke"
     }
 }
 
@@ -420,12 +442,20 @@ proc measure::post {bench} {
             print $figures {gain_error_db phase_error_deg baseband_gain_db lo_gain_db baseband_phase_deg skew_deg}
         }
         wakeup {
-            set figures [wakeup [read_table [file join $folder wakeup.dat]] [environment SIGNOFF_VDD] 5e-3 250e-9]
+            set figures [wakeup [read_table [file join $folder wakeup.dat]] [environment SIGNOFF_VDD] 5e-3 100e-9]
+            print $figures {time_us ready_margin_ns ready_us settle_us vout_dc_i_mv vout_dc_q_mv}
+        }
+        wakeup_long {
+            set table [read_table [file join $folder wakeup.dat]]
+            set vdd [environment SIGNOFF_VDD]
+            set figures [dict merge [wakeup $table $vdd 5e-3 100e-9] [drift $table $vdd 1.2e-6 250e-9]]
             print $figures {time_us ready_margin_ns ready_us settle_us vout_dc_i_mv vout_dc_q_mv drift_i_mv drift_q_mv}
         }
         powerdown {
             set values [read_values [file join $folder levels.txt]]
-            check_reset [value $values clamp] [value $values bias_en] [environment SIGNOFF_VDD]
+            set vdd [environment SIGNOFF_VDD]
+            check_awake [value $values ready_awake] $vdd
+            check_reset [value $values clamp] [value $values bias_en] $vdd
         }
         default {
             error "no post for bench $bench"

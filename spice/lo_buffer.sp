@@ -12,10 +12,18 @@ XPH VS ENB VDDLO VDDLO sg13_lv_pmos w=330u l=0.13u ng=66   ; 3x pull-up, 5 um fi
 XCD VS VSS cap_cmim w=40u l=40u                            ; 2.4 pF reservoir
 
 * LO INVERTER
+* Each side is split into separate finger groups, because the length
+* mismatch of a 0.13 um device is drawn once per instance and sets the pulse
+* skew when the whole pull-up is one instance.
 * The NMOS is kept weak on purpose. Its high trip point starts G early
 * and ends it late, which buys on-time above VCM + VT at ss_cold.
-XP G LOB VS VDDLO sg13_lv_pmos w=100u l=0.13u ng=20        ; pull-up, sets pin load
-XN G LOB VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4           ; skewed pull-down
+XP1 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4         ; pull-up, 100 um in all, sets pin load
+XP2 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
+XP3 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
+XP4 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
+XP5 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
+XN1 G LOB VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2            ; skewed pull-down, 14 um in all
+XN2 G LOB VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
 
 * GATE HOLD
 XPD G ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; switch off while EN is low

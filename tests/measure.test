@@ -226,8 +226,8 @@ test settled-worst-trace {the slower trace sets the settling time, in either ord
     set times {0 1 2 3 4 5 6 7 8 9}
     set fast {1 0 0 0 0 0 0 0 0 0}
     set slow {1 1 1 1 0 0 0 0 0 0}
-    list [lindex [measure::settled $times [list $fast $slow] 0.1 3] 0] \
-        [lindex [measure::settled $times [list $slow $fast] 0.1 3] 0]
+    list [lindex [measure::settled $times [list $fast $slow] 0.1 6] 0] \
+        [lindex [measure::settled $times [list $slow $fast] 0.1 6] 0]
 } -result {4 4}
 
 test settled-unsettled {a trace outside its band at the end fails} -body {
@@ -235,19 +235,25 @@ test settled-unsettled {a trace outside its band at the end fails} -body {
 } -returnCodes error -match glob -result {*outside its band at the end*}
 
 test wakeup-ready-late {READY after settling gives the READY time and a positive margin} -body {
-    set figures [measure::wakeup [wake_table 1000e-9 400e-9] 1.2 5e-3 250e-9]
+    set figures [measure::wakeup [wake_table 1000e-9 400e-9] 1.2 5e-3 100e-9]
     # 0.2 V decays below 5 mV after 50 ns * ln(40) = 184.4 ns
     list [near [dict get $figures time_us] 0.8 1e-3] [near [dict get $figures settle_us] 0.3844 2e-3] \
         [expr {[dict get $figures ready_margin_ns] > 0}] [near [dict get $figures vout_dc_i_mv] 10 1e-3]
 } -result {1 1 1 1}
 
 test wakeup-ready-early {READY before settling gives the settling time and a negative margin} -body {
-    set figures [measure::wakeup [wake_table 500e-9 400e-9 1.2 100e-9] 1.2 5e-3 250e-9]
-    # 0.2 V decays below 5 mV after 100 ns * ln(40) = 368.9 ns
-    list [near [dict get $figures time_us] 0.5689 2e-3] [expr {[dict get $figures ready_margin_ns] < 0}]
+    set figures [measure::wakeup [wake_table 500e-9 400e-9] 1.2 5e-3 100e-9]
+    # The final value from 500 ns on still holds 1.5 mV of the 50 ns tail, so
+    # out_ip is within 5 mV of it once 0.2 V exp(-t / 50 ns) is under 6.5 mV,
+    # 171.3 ns after release, and the first sample after that is at 572 ns.
+    list [near [dict get $figures time_us] 0.372 1.5e-3] [near [dict get $figures ready_margin_ns] -72 1.5]
 } -result {1 1}
 
-test wakeup-drift {a step after 1.2 us shows as drift, with its sign} -body {
+test wakeup-window {a run that ends less than the window after READY fails} -body {
+    measure::wakeup [wake_table 1350e-9 400e-9] 1.2 5e-3 100e-9
+} -returnCodes error -match glob -result {the run ends 50.5 ns after READY, short of the 100.0 ns*}
+
+test drift-step {a step after 1.2 us shows as drift, with its sign} -body {
     set table [wake_table 1000e-9 400e-9]
     # stretch the run to 2 us with the last levels held, then move out_qp by 2 mV at 1.5 us
     foreach name [dict keys $table] {
@@ -260,16 +266,31 @@ test wakeup-drift {a step after 1.2 us shows as drift, with its sign} -body {
     dict set table out_qp [lmap time [dict get $table time] value [dict get $table out_qp] {
         expr {$time > 1.5e-6 ? $value + 0.002 : $value}
     }]
-    set figures [measure::wakeup $table 1.2 5e-3 250e-9]
-    list [near [dict get $figures drift_q_mv] 2.0 0.01] [near [dict get $figures drift_i_mv] 0 0.01]
+    dict set table out_in [lmap time [dict get $table time] value [dict get $table out_in] {
+        expr {$time > 1.5e-6 ? $value + 0.001 : $value}
+    }]
+    set figures [measure::drift $table 1.2 1.2e-6 250e-9]
+    list [near [dict get $figures drift_q_mv] 2.0 0.01] [near [dict get $figures drift_i_mv] -1.0 0.01]
 } -result {1 1}
 
+test drift-short {a run that ends before the early window fails} -body {
+    measure::drift [wake_table 1000e-9 400e-9] 1.2 1.2e-6 250e-9
+} -returnCodes error -match glob -result {*too short to show drift}
+
 test wakeup-not-reset {CLAMP low before EN rises voids the run} -body {
-    measure::wakeup [wake_table 1000e-9 400e-9 0.0] 1.2 5e-3 250e-9
+    measure::wakeup [wake_table 1000e-9 400e-9 0.0] 1.2 5e-3 100e-9
 } -returnCodes error -match glob -result {clamp is at 0.0 V in power-down*}
 
 test reset-levels {BIAS_EN high in power-down voids the run} -body {
     measure::check_reset 1.2 0.6 1.2
 } -returnCodes error -match glob -result {bias_en is at 0.6 V in power-down*}
+
+test awake-low {READY low before EN falls voids the power-down run} -body {
+    measure::check_awake 0.1 1.32
+} -returnCodes error -match glob -result {ready is at 0.1 V before EN falls*}
+
+test awake-high {READY at the rail passes} -body {
+    measure::check_awake 1.31 1.32
+} -result {}
 
 cleanupTests
