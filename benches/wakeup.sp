@@ -10,8 +10,9 @@ Subvane wake-up from EN, whole IP with the co-simulated sequencer, no RF
 .include ../spice/subvane.sp
 
 .param flo=5.25e9 period={1/flo} edge=20p
-.param lo_start=350n
-.param tstop=1.4u
+.param en_rise=60n
+.param lo_start=400n
+.param tstop=1.02u
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -19,13 +20,17 @@ VDDLO vddlo 0 {vdd}
 
 * CLOCK AND EN
 * EN starts high and falls at 20 ns, because the sequencer sees its inputs
-* only once the simulation runs and needs a falling EN to reset.
+* only once the simulation runs and needs a falling EN to reset. The
+* operating point already has every block off, so a 40 ns reset pulse
+* starts the wake-up from the power-down state.
 VCLK clk_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 RCLK clk_source clk 50
-VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd})
+VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 {en_rise} 0 {en_rise+0.2n} {vdd})
 REN en_source en 50
 
-* NO RF, LO FROM 350 NS
+* NO RF, LO FROM SHORTLY BEFORE CLAMP FALLS
+* CLAMP falls 365 ns after EN and READY 845 ns after EN, so the run ends
+* about 115 ns after READY with the final-value window.
 RRF rf_in 0 50
 VLO0   lo0   0 pulse({vdd} 0 {lo_start+0.25*period} {edge} {edge} {period/4-edge} {period})
 VLO90  lo90  0 pulse({vdd} 0 {lo_start+0.50*period} {edge} {edge} {period/4-edge} {period})
@@ -54,8 +59,8 @@ CLREADY ready 0 10f
 set wr_singlescale
 set wr_vecnames
 run
-meas tran clamp_before_en_v find v(xip.clamp) at=199n
-meas tran bias_en_before_en_v find v(xip.bias_en) at=199n
+meas tran clamp_before_en_v find v(xip.clamp) at=59n
+meas tran bias_en_before_en_v find v(xip.bias_en) at=59n
 let en = v(en)
 let ready = v(ready)
 let clamp = v(xip.clamp)

@@ -4,7 +4,7 @@
 module sequencer #(
     parameter int LNA_COUNT   = 8,
     parameter int CLAMP_COUNT = 16,
-    parameter int READY_COUNT = 48
+    parameter int READY_COUNT = 40
 ) (
     input  logic CLK,
     input  logic EN,

@@ -17,11 +17,11 @@ XCD VS VSS cap_cmim w=40u l=40u                            ; 2.4 pF reservoir
 * skew when the whole pull-up is one instance.
 * The NMOS is kept weak on purpose. Its high trip point starts G early
 * and ends it late, which buys on-time above VCM + VT at ss_cold.
-XP1 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4         ; pull-up, 100 um in all, sets pin load
-XP2 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
-XP3 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
-XP4 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
-XP5 G LOB VS VDDLO sg13_lv_pmos w=20u l=0.13u ng=4
+XP1 G LOB VS VDDLO sg13_lv_pmos w=19u l=0.13u ng=4         ; pull-up, 95 um in all, 200 fF pin load at ff
+XP2 G LOB VS VDDLO sg13_lv_pmos w=19u l=0.13u ng=4
+XP3 G LOB VS VDDLO sg13_lv_pmos w=19u l=0.13u ng=4
+XP4 G LOB VS VDDLO sg13_lv_pmos w=19u l=0.13u ng=4
+XP5 G LOB VS VDDLO sg13_lv_pmos w=19u l=0.13u ng=4
 XN1 G LOB VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2            ; skewed pull-down, 14 um in all
 XN2 G LOB VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
 

@@ -24,8 +24,9 @@ XCORE RF G0 G90 G180 G270 TAIL_I TAIL_Q DI_P DI_N DQ_P DQ_N OUT_IP OUT_IN OUT_QP
 * The TIAs run only once the clamp lets go. Biased while clamped, each CMFB
 * would compare VCM with itself and push its imbalance into the divider.
 XTIAEN TIA_EN CLAMP BIAS_EN VDD VSS sg13g2_nor2b_1    ; BIAS_EN and not CLAMP
-XTIAI TAIL_I DI_P DI_N OUT_IP OUT_IN VCM IREF_TIA_I TIA_EN VDD VSS tia_amp
-XTIAQ TAIL_Q DQ_P DQ_N OUT_QP OUT_QN VCM IREF_TIA_Q TIA_EN VDD VSS tia_amp
+* Each CM net joins its TIA's CMFB output to its load gates.
+XTIAI TAIL_I DI_P DI_N OUT_IP OUT_IN VCM IREF_TIA_I TIA_EN CM_I CM_I VDD VSS tia_amp
+XTIAQ TAIL_Q DQ_P DQ_N OUT_QP OUT_QN VCM IREF_TIA_Q TIA_EN CM_Q CM_Q VDD VSS tia_amp
 XWOIP OUT_IP VSS cparasitic c=30f    ; output routes to the pins
 XWOIN OUT_IN VSS cparasitic c=30f
 XWOQP OUT_QP VSS cparasitic c=30f

@@ -1,4 +1,4 @@
-.subckt tia_amp TAIL DP DN OUTP OUTN VCM IREF EN VDD VSS
+.subckt tia_amp TAIL DP DN OUTP OUTN VCM IREF EN CMO CMG VDD VSS
 
 * BIAS
 XMB   IREF IREF VDD VDD sg13_lv_pmos w=12u l=0.4u ng=2     ; 20 uA reference diode
@@ -17,8 +17,8 @@ XCC1N DN NCM cap_cmim w=8u l=8u
 * SECOND STAGE
 XMN2P OUTP DP FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8    ; 3x first-stage load
 XMN2N OUTN DN FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8
-XMP2P OUTP PC VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6    ; 5.4x CMFB diode
-XMP2N OUTN PC VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6
+XMP2P OUTP CMG VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6    ; 5.4x CMFB diode
+XMP2N OUTN CMG VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6
 
 * MILLER COMPENSATION
 XCMP OUTP ZP cap_cmim w=36.5u l=36.5u    ; 2 pF
@@ -27,6 +27,8 @@ XRZP ZP DP VSS rppd w=1u l=3.6u          ; 1 kohm nulling
 XRZN ZN DN VSS rppd w=1u l=3.6u
 
 * COMMON-MODE FEEDBACK
+* The error amplifier's output (CMO) and the load gates (CMG) are separate
+* ports, joined by the level above, so that a bench can open this loop.
 XRSP OUTP VCS VSS rhigh w=0.5u l=20.3u    ; 60 kohm sense
 XRSN OUTN VCS VSS rhigh w=0.5u l=20.3u
 XCSP OUTP VCS cap_cmim w=8u l=8u          ; 100 fF bypass
@@ -36,14 +38,14 @@ XMCA NA   VCS  CT  VDD sg13_lv_pmos w=16u l=0.3u ng=4
 XMCB NB   VCM  CT  VDD sg13_lv_pmos w=16u l=0.3u ng=4
 XMNA NA   NA   VSS VSS sg13_lv_nmos w=4u l=0.5u
 XMNB NB   NB   VSS VSS sg13_lv_nmos w=4u l=0.5u
-XMNC PC   NA   VSS VSS sg13_lv_nmos w=4u l=0.5u             ; sense-side current to the load diode
-XMPC PC   PC   VDD VDD sg13_lv_pmos w=5u l=0.3u             ; load bias diode
+XMNC CMO  NA   VSS VSS sg13_lv_nmos w=4u l=0.5u             ; sense-side current to the load diode
+XMPC CMO  CMO  VDD VDD sg13_lv_pmos w=5u l=0.3u             ; load bias diode
 
 * ENABLE
 XMEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMOB IREF EN  VDD VDD sg13_lv_pmos w=2u l=0.13u    ; bias line to VDD
-XMOC PC   EN  VDD VDD sg13_lv_pmos w=2u l=0.13u    ; load gates to VDD
+XMOC CMO  EN  VDD VDD sg13_lv_pmos w=2u l=0.13u    ; load gates to VDD
 XMO1 NCM  ENB VSS VSS sg13_lv_nmos w=1u l=0.13u    ; first-stage loads off
 XMOA NA   ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -1,13 +1,6 @@
-Subvane LNA block bench, power-down supply current at one corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
-.option reltol=1e-4 method=gear
-.temp 105
-.param vdd=1.32
-
-.include "../../spice/coil.sp"
-.include "../../spice/lna.sp"
+Subvane LNA block testbench, power-down supply current
+.include ../../spice/coil.sp
+.include ../../spice/lna.sp
 
 * SUPPLY, ENABLE AND BIAS STAND-IN
 * The LNA is entered from its active state. The bias current stops with EN
@@ -33,10 +26,10 @@ CRF rf 0 0.3p
 .control
 save i(vdd) v(en)
 tran 0.1n 600n
-meas tran idd_active_ma avg i(vdd) from=80n to=95n
-meas tran idd_off_ua avg i(vdd) from=500n to=600n
-let active_ma = -idd_active_ma*1e3
-let off_ua = -idd_off_ua*1e6
+meas tran idd_active avg i(vdd) from=80n to=95n
+meas tran idd_off avg i(vdd) from=500n to=600n
+let active_ma = -idd_active*1e3
+let off_ua = -idd_off*1e6
 print active_ma off_ua
 .endc
 .end

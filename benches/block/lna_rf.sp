@@ -1,13 +1,6 @@
-Subvane LNA block bench, Gm, S11 and noise figure at one corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.2
-
-.include "../../spice/coil.sp"
-.include "../../spice/lna.sp"
+Subvane LNA block testbench, Gm, S11 and noise figure
+.include ../../spice/coil.sp
+.include ../../spice/lna.sp
 
 * SUPPLY AND BIAS STAND-IN
 VDD vdd 0 {vdd}

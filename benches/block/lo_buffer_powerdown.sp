@@ -1,12 +1,5 @@
-lo_buffer block testbench, power-down leakage from VDDLO
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.20
-
-.include "../../spice/lo_buffer.sp"
+Subvane LO buffer block testbench, power-down leakage from VDDLO
+.include ../../spice/lo_buffer.sp
 
 .param vcm={vdd/4}
 
@@ -59,13 +52,10 @@ meas tran ien_avg avg i(ven) from=150n to=200n
 meas tran gate_max max v(g0) from=150n to=200n
 meas tran header_node avg v(xb0.vs) from=150n to=200n
 let idd_ua = -idd_avg*1e6
-let ien_ua = -ien_avg*1e6
-echo
-echo "RESULTS"
-echo "idd_ua         $&idd_ua"
-echo "en_pin_ua      $&ien_ua"
-echo "gate_max_v     $&gate_max"
-echo "header_node_v  $&header_node"
+let en_pin_ua = -ien_avg*1e6
+let gate_max_v = gate_max
+let header_node_v = header_node
+print idd_ua en_pin_ua gate_max_v header_node_v
 .endc
 
 .end

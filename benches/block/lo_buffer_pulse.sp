@@ -1,12 +1,5 @@
-lo_buffer block testbench, four phases into the mixer switches
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.20
-
-.include "../../spice/lo_buffer.sp"
+Subvane LO buffer block testbench, four phases into the mixer switches
+.include ../../spice/lo_buffer.sp
 
 .param vcm={vdd/4} period={1/5.25g} edge=20p width={period/4-edge} start=100p
 
@@ -66,7 +59,7 @@ VVTD dvt 0 {vcm+0.005}
 XSVT dvt gvt vcm 0 sg13_lv_nmos w=50u l=0.18u ng=16
 
 .control
-save gvt g0 g90 g180 g270 gstep lobstep lob90 i(vddlo) i(vron) i(vvtd) i(vlo90) v(vdd)
+save gvt g0 g90 g180 g270 gstep lobstep lob90 i(vddlo) i(vron) i(vvtd) i(vlo90) i(vstep) v(vdd)
 
 * THRESHOLD FROM THE MODEL
 * Extrapolated from the peak transconductance at 5 mV drain bias, with
@@ -133,29 +126,40 @@ meas tran step_63 when v(gstep)=$&level_63 rise=1
 let tau_ps = (step_63 - step_in)*1e12
 
 * PIN CAPACITANCE
-* Charge drawn from the LO source over one falling edge and low phase.
+* Charge drawn from the LO source over one falling edge and low phase, and
+* the whole charge that the step buffer's pin takes for a full swing. The
+* first stops before the pin settles, so the step figure is the pin load.
 let q_from = 100e-12 + period/4 + 12*period
 let q_to = q_from + period/4
 meas tran pin_charge integ i(vlo90) from=$&q_from to=$&q_to
-let pin_ff = pin_charge/vdd_v*1e15
+let pin_pulse_ff = pin_charge/vdd_v*1e15
+meas tran step_charge integ i(vstep) from=0.9n to=3.2n
+let lo_pin_ff = step_charge/vdd_v*1e15
 
-echo
-echo "RESULTS"
-echo "vdd_v          $&vdd_v"
-echo "switch_vt_v    $&vt_v"
-echo "switch_ron_ohm $ron"
-echo "lo_mw          $&lo_mw"
-echo "tau_ps         $&tau_ps"
-echo "pin_ff         $&pin_ff"
+* FIGURES
+let switch_vt_v = vt_v
+let switch_ron_ohm = $ron
+print vdd_v switch_vt_v switch_ron_ohm lo_mw tau_ps lo_pin_ff pin_pulse_ff
 foreach p $phases
-  let gate_peak_v = peak_$p
-  let gate_on_ps = on_$p
-  let width_ps = width_$p
-  let centre_ps = centre_$p
-  echo "phase $p gate_peak_v $&gate_peak_v gate_on_ps $&gate_on_ps width_ps $&width_ps centre_ps $&centre_ps"
+  let gate_peak_{$p}_v = peak_$p
+  let gate_on_{$p}_ps = on_$p
+  let width_{$p}_ps = width_$p
+  let centre_{$p}_ps = centre_$p
+  print gate_peak_{$p}_v gate_on_{$p}_ps width_{$p}_ps centre_{$p}_ps
 end
-echo "skew_ps        $&skew_ps"
-echo "skew_deg       $&skew_deg"
+
+* WORST PHASE
+let gate_peak_v = peak_0
+let gate_on_ps = on_0
+foreach p $phases
+  if peak_$p < gate_peak_v
+    let gate_peak_v = peak_$p
+  end
+  if on_$p < gate_on_ps
+    let gate_on_ps = on_$p
+  end
+end
+print gate_peak_v gate_on_ps skew_ps skew_deg
 .endc
 
 .end

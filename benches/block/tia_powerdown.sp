@@ -1,14 +1,7 @@
-TIA, clamp and core current in power-down, typical
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.2
-
-.include "../../spice/rx_core.sp"
-.include "../../spice/tia_amp.sp"
-.include "../../spice/clamp.sp"
+Subvane TIA block testbench, TIA, clamp and core current in power-down
+.include ../../spice/rx_core.sp
+.include ../../spice/tia_amp.sp
+.include ../../spice/clamp.sp
 
 * SUPPLY AND CONTROLS
 VDD VDD 0 {vdd}
@@ -28,8 +21,8 @@ RRF RF RFDC 100
 
 * BLOCKS
 XCORE RF G0 G90 G180 G270 TI TQ DIP DIN DQP DQN OIP OIN OQP OQN VDD 0 rx_core
-XTI TI DIP DIN OIP OIN VCM IRI EN VDD 0 tia_amp
-XTQ TQ DQP DQN OQP OQN VCM IRQ EN VDD 0 tia_amp
+XTI TI DIP DIN OIP OIN VCM IRI EN CMI CMI VDD 0 tia_amp
+XTQ TQ DQP DQN OQP OQN VCM IRQ EN CMQ CMQ VDD 0 tia_amp
 XCLAMP CLAMP OIP OIN OQP OQN VCM VDD 0 clamp
 
 * BIAS STAND-IN
@@ -47,10 +40,18 @@ CLQN OQN 0 2p
 
 .control
 tran 10n 2u
-meas tran idd_ua avg i(vdd) from=1.5u to=2u
-let idd_ua = -idd_ua*1e6
+meas tran idd_avg avg i(vdd) from=1.5u to=2u
+let idd_ua = -idd_avg*1e6
 print idd_ua
+
+* HELD LEVELS
 op
-print v(vcm) v(oip) v(oin) v(iri) v(xti.pc)
+let vcm_v = v(vcm)
+let out_ip_v = v(oip)
+let out_in_v = v(oin)
+let out_qp_v = v(oqp)
+let iref_i_v = v(iri)
+let load_gate_i_v = v(cmi)
+print vcm_v out_ip_v out_in_v out_qp_v iref_i_v load_gate_i_v
 .endc
 .end

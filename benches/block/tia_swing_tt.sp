@@ -1,74 +1,0 @@
-TIA compression at 4 MHz, all switches off, typical
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.2
-
-.include "../../spice/rx_core.sp"
-.include "../../spice/tia_amp.sp"
-.include "../../spice/clamp.sp"
-
-* SUPPLY AND CONTROLS
-VDD VDD 0 {vdd}
-VEN EN 0 {vdd}
-VCL CLAMP 0 0
-
-* RF SIDE STAND-IN
-* Switch gates are static, and the RF node sits at VDD/4 through 100 ohm. The
-* node is driven from its own source because tying it to the divider would
-* move the CMFB reference with the output common mode.
-VG0   G0   0 0
-VG90  G90  0 0
-VG180 G180 0 0
-VG270 G270 0 0
-VRF RFDC 0 {vdd/4}
-RRF RF RFDC 100
-
-* BLOCKS
-XCORE RF G0 G90 G180 G270 TI TQ DIP DIN DQP DQN OIP OIN OQP OQN VDD 0 rx_core
-XTI TI DIP DIN OIP OIN VCM IRI EN VDD 0 tia_amp
-XTQ TQ DQP DQN OQP OQN VCM IRQ EN VDD 0 tia_amp
-XCLAMP CLAMP OIP OIN OQP OQN VCM VDD 0 clamp
-
-* BIAS STAND-IN
-II IRI 0 20u
-IQ IRQ 0 20u
-
-* OUTPUT LOADS
-RLI OIP OIN 10k
-RLQ OQP OQN 10k
-CLIP OIP 0 2p
-CLIN OIN 0 2p
-CLQP OQP 0 2p
-CLQN OQN 0 2p
-
-* BASEBAND CURRENT INTO THE I MIXER NODES
-IXP 0 XCORE.XIP dc 0 sin(0 20u 4meg)
-IXN XCORE.XIN 0 dc 0 sin(0 20u 4meg)
-
-.control
-set first = 1
-foreach amp 20u 80u 100u 120u 140u
-  alter @ixp[sin] = [ 0 $amp 4meg ]
-  alter @ixn[sin] = [ 0 $amp 4meg ]
-  tran 0.5n 1u 0.5u
-  let side = v(oip) - (v(oip)+v(oin))/2
-  let out = v(oip) - v(oin)
-  meas tran side_max max side from=0.5u to=1u
-  meas tran side_min min side from=0.5u to=1u
-  meas tran out_max max out from=0.5u to=1u
-  meas tran out_min min out from=0.5u to=1u
-  let swing = (side_max - side_min)/2
-  let gain = (out_max - out_min)/(4*$amp)
-  if $first = 1
-    set smallplot = $curplot
-    set first = 0
-  end
-  let compression_db = 20*log10(gain/{$smallplot}.gain)
-  echo "AMPLITUDE $amp"
-  print swing gain compression_db
-end
-.endc
-.end
