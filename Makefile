@@ -1,11 +1,11 @@
-CONFIG := signoff/subvane.toml
 CORNER ?= tt
-BENCHES := receive lna_noise s11 offset iq wakeup powerdown
+BENCHES := receive lna_noise s11 offset iq wakeup powerdown tia_loop startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test unit signoff pending blocks wakeup-long $(BENCHES)
+.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(BENCHES)
 
 all: rtl
-	signoff sim $(CONFIG) receive --corner $(CORNER)
+	signoff sim signoff/subvane.toml receive --corner $(CORNER)
 
 # LOGIC
 
@@ -15,15 +15,24 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# TESTS
+# LAYOUT
 
-test: rtl unit signoff pending
+layout: build/gds/rx_core.gds
+
+build/gds/rx_core.gds: layout/rx_core.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_core.tcl
+
+# TESTS
+# Every configuration runs whole, and the target fails if any of them fails.
+
+test: rtl layout unit signoff pending
 
 unit:
 	tclsh tests/all.tcl
 
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -32,25 +41,38 @@ pending:
 # ONE BENCH AT ONE CORNER
 
 $(BENCHES): rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim signoff/subvane.toml $@ --corner $(CORNER)
 
-# BLOCK BENCHES, TT, BY HAND
-# Each deck carries its own tt model lines and runs from a copy two levels
-# below the root, so that its includes still reach spice/.
+# BLOCK BENCHES AND CROSSED CORNERS
 
-BLOCK_DECKS := $(wildcard benches/block/*.sp)
+CROSSED := ff_bcs_low_hot ss_wcs_high_cold ss_bcs_low_cold ff_wcs_high_hot sf_low_cold fs_low_cold sf_high_hot fs_high_hot
+BLOCK_BENCHES := $(patsubst benches/block/%.sp,block_%,$(wildcard benches/block/*.sp))
+CROSSED_BENCHES := $(BLOCK_BENCHES) offset s11 lna_noise tia_loop startup
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-build/blocks/.spiceinit:
-	mkdir -p build/blocks
-	echo "set num_threads=1" > $@
-	for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model" >> $@; done
+blocks:
+	signoff sim runs/crossed.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 2
 
-blocks: build/blocks/.spiceinit
-	for deck in $(BLOCK_DECKS); do \
-	  name=$$(basename $$deck .sp); cp $$deck build/blocks/; \
-	  (cd build/blocks && SPICE_USERINIT_DIR=. ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
-	  echo "$$name: build/blocks/$$name.log"; \
-	done
+crossed:
+	commit=$$(git rev-parse --short HEAD); mkdir -p build/crossed; \
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
+	done; \
+	{ echo "# make crossed at commit $$commit, $$(date -u +%Y-%m-%d), schematic, no mismatch"; \
+	  echo "# signoff sim runs/crossed.toml BENCH --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0"; \
+	  echo; echo "# VERDICTS"; \
+	  for bench in $(CROSSED_BENCHES); do grep -E "^$$bench |^SIGNOFF" build/crossed/$$bench.log || echo "$$bench: no output"; done; \
+	  echo; echo "# ROWS"; \
+	  for bench in $(CROSSED_BENCHES); do grep -E "^\| [a-z]" build/signoff/crossed.sim.$$bench/spec/table.md | grep -v "^| Row"; done; \
+	  echo; echo "# FIGURES"; \
+	  for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
+	    log=build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log; \
+	    if [ -f $$log ]; then \
+	      echo "$$bench $$corner: $$(awk '/^[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]/ { printf "%s%s=%s", sep, $$1, $$3; sep = ", " }' $$log)"; \
+	    else echo "$$bench $$corner: no run log"; fi; \
+	  done; done; } > runs/crossed.txt
 
 # LONG WAKE-UP RECORD
 # Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and
@@ -58,6 +80,6 @@ blocks: build/blocks/.spiceinit
 
 wakeup-long: rtl
 	commit=$$(git rev-parse --short HEAD); \
-	signoff sim runs/wakeup_long.toml wakeup --corner tt,ss_cold --at tstop=5.2u | tee build/wakeup_long.log; \
+	signoff sim runs/wakeup_long.toml wakeup_long --corner tt,ss_cold --at tstop=5.06u | tee build/wakeup_long.log; \
 	{ echo "# make wakeup-long at commit $$commit, $$(date -u +%Y-%m-%d)"; \
-	  grep -E '^wakeup (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt
+	  grep -E '^wakeup_long (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt

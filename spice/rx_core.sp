@@ -118,11 +118,4 @@ XCFQN6 OUT_QN XQN cap_cmim w=28.81u l=28.81u
 XCFQN7 OUT_QN XQN cap_cmim w=28.81u l=28.81u
 XCFQN8 OUT_QN XQN cap_cmim w=28.81u l=28.81u
 
-* WIRE LOADS
-XWRF RF  VSS cparasitic c=40f    ; shared RF node
-XWIP XIP VSS cparasitic c=20f
-XWIN XIN VSS cparasitic c=20f
-XWQP XQP VSS cparasitic c=20f
-XWQN XQN VSS cparasitic c=20f
-
 .ends rx_core
