@@ -9,7 +9,6 @@ Subvane I/Q error: baseband response with each switch held on, and the LO buffer
 .include ../spice/subvane_rx.sp
 
 .param flo=5.25e9 period={1/flo} edge=20p
-.param on0=0 on90=0 on180=0 on270=0
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
@@ -19,12 +18,17 @@ VLNA lna_en 0 {vdd}
 VCLAMP clamp 0 0
 
 * LO: HELD FOR AC, ACTIVE-LOW 25% PULSES FOR THE TRANSIENT
-* The hold is the pulse's idle level, not a DC value, because an operating
-* point that falls back to a transient one takes the pulse's first level.
-VLO0   lo0   0 pulse({vdd*(1-on0)} 0 {0.25*period} {edge} {edge} {period/4-edge} {period})
-VLO90  lo90  0 pulse({vdd*(1-on90)} 0 {0.50*period} {edge} {edge} {period/4-edge} {period})
-VLO180 lo180 0 pulse({vdd*(1-on180)} 0 {0.75*period} {edge} {edge} {period/4-edge} {period})
-VLO270 lo270 0 pulse({vdd*(1-on270)} 0 {1.00*period} {edge} {edge} {period/4-edge} {period})
+* A hold source in series pulls one pin low for each AC run. It is a DC
+* source, so an operating point that falls back to a transient one keeps it,
+* and changing it needs no reset.
+VLO0   lo0   hold0   pulse({vdd} 0 {0.25*period} {edge} {edge} {period/4-edge} {period})
+VLO90  lo90  hold90  pulse({vdd} 0 {0.50*period} {edge} {edge} {period/4-edge} {period})
+VLO180 lo180 hold180 pulse({vdd} 0 {0.75*period} {edge} {edge} {period/4-edge} {period})
+VLO270 lo270 hold270 pulse({vdd} 0 {1.00*period} {edge} {edge} {period/4-edge} {period})
+VH0   hold0   0 0
+VH90  hold90  0 0
+VH180 hold180 0 0
+VH270 hold270 0 0
 RLO0   lo0   lob0   50
 RLO90  lo90  lob90  50
 RLO180 lo180 lob180 50
@@ -58,10 +62,11 @@ XREP rep_g rep_g rep_s 0 sg13_lv_nmos w=50u l=0.18u ng=16
 
 .control
 set noaskquit
+let low = -@VDD[dc]
+set hold = "$&low"
 
 * BASEBAND, EACH SWITCH ON IN TURN
-alterparam on0=1
-reset
+alter VH0 dc = $hold
 ac lin 1 4e6 4e6
 let h = v(oip)-v(oin)
 let re0 = real(h)
@@ -69,9 +74,8 @@ let im0 = imag(h)
 echo "re0 $&re0" > iq.txt
 echo "im0 $&im0" >> iq.txt
 
-alterparam on0=0
-alterparam on180=1
-reset
+alter VH0 dc = 0
+alter VH180 dc = $hold
 ac lin 1 4e6 4e6
 let h = v(oip)-v(oin)
 let re180 = real(h)
@@ -79,9 +83,8 @@ let im180 = imag(h)
 echo "re180 $&re180" >> iq.txt
 echo "im180 $&im180" >> iq.txt
 
-alterparam on180=0
-alterparam on90=1
-reset
+alter VH180 dc = 0
+alter VH90 dc = $hold
 ac lin 1 4e6 4e6
 let h = v(oqp)-v(oqn)
 let re90 = real(h)
@@ -89,9 +92,8 @@ let im90 = imag(h)
 echo "re90 $&re90" >> iq.txt
 echo "im90 $&im90" >> iq.txt
 
-alterparam on90=0
-alterparam on270=1
-reset
+alter VH90 dc = 0
+alter VH270 dc = $hold
 ac lin 1 4e6 4e6
 let h = v(oqp)-v(oqn)
 let re270 = real(h)
@@ -101,10 +103,9 @@ echo "im270 $&im270" >> iq.txt
 
 * LO BUFFERS, FOURTH PULSE OF EACH PHASE AT VCM + VT
 * The first pulses after a static start see the reservoir and RF nodes still
-* moving, so the fourth is read, which the 1 ns run still holds.
-alterparam on270=0
-reset
-tran 2p 1n
+* moving. The fourth pulse of the last phase ends near 0.86 ns.
+alter VH270 dc = 0
+tran 2p 0.92n
 meas tran rise0   when v(xrx.g0)=v(rep_g)   rise=4
 meas tran fall0   when v(xrx.g0)=v(rep_g)   fall=4
 meas tran rise90  when v(xrx.g90)=v(rep_g)  rise=4

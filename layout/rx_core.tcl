@@ -35,7 +35,7 @@ set mim  [magic::gencell_makecell sg13g2::cap_cmim w 28.81 l 28.81]
 # FLOORPLAN
 set ybot  -20.0
 set ys    333.0
-set ytop  [expr {$ys + 11.0}]
+set ytop  [expr {$ys + 15.0}]
 set yq    317.0
 set yr    289.0
 set mixers {XIP XIN XQP XQN}
@@ -55,10 +55,10 @@ set side {DI_N -186 DI_P -188 TAIL_I -190 VDD -193 DQ_N 186 DQ_P 188 TAIL_Q 190 
 set phases {G0 XIP G90 XQP G180 XIN G270 XQN G270 XQN G180 XIN G90 XQP G0 XIP}
 set griser {G0 -14 G90 -7 G180 7 G270 14}
 foreach {gate net} {G0 XIP G90 XQP G180 XIN G270 XQN} k {0 1 2 3} {
-    set gtrack($gate) [expr {$ys + 4.0 + 1.2*$k}]
+    set gtrack($gate) [expr {$ys + 4.0 + 2.4*$k}]
     set swtrack($net) [expr {$ys - 4.0 - 1.2*$k}]
 }
-set gtop [expr {$ys + 7.9}]
+set gtop [expr {$ys + 11.5}]
 set xlow [expr {$ys - 7.9}]
 
 rect metal3 -27.0 [expr {$ys+0.3}] 27.0 [expr {$ys+1.1}]
@@ -87,9 +87,10 @@ foreach {gate x} $griser {
     cut via2 $x $gtrack($gate) 0.4
     pin $gate metal3 [expr {$x-0.5}] [expr {$ytop-1.0}] [expr {$x+0.5}] $ytop
 }
-# VSS lines outside the first and last gate track, so that every gate track
-# has a neighbour on each side.
-foreach y [list [expr {$ys + 2.8}] [expr {$ys + 8.8}]] {
+# VSS lines between and outside the gate tracks. Without them each track
+# couples to the phases beside it, and the outer phases, which have only one
+# such neighbour, came out 1.5 ps wider or narrower than the inner ones.
+foreach y [list [expr {$ys + 2.8}] [expr {$ys + 5.2}] [expr {$ys + 7.6}] [expr {$ys + 10.0}] [expr {$ys + 12.4}]] {
     rect metal2 -28.0 [expr {$y-0.3}] 31.4 [expr {$y+0.3}]
     cut via1 31.0 $y 0.3
 }
