@@ -45,14 +45,15 @@ do not exist yet are on ``signoff/pending``.
      - high
      - Each TIA is enabled by BIAS_EN and not CLAMP, through one
        sg13g2_nor2b_1 in subvane_rx, so it starts from VCM on release.
-     - wakeup bench at every corner. The rail-start run of the startup
-       bench is pending.
+     - wakeup bench at every corner, and the rail-start case of the startup
+       bench (``tia_cm_start_ns``).
    * - DR5
      - At the plan's rate a 3 us wake-up run takes 45 minutes, and the
        whole CI run 440 CPU minutes.
      - high
-     - Compressed sequence, LO from 350 ns in the wakeup run, which ends
-       1.2 us after EN rises. Each bench's run time is recorded.
+     - Compressed sequence with a 40 ns reset pulse, READY at count 40, the
+       LO from 25 ns before CLAMP falls and the run ending with the final
+       value window after READY. Each bench's run time is recorded.
      - Run times in the README. ``make wakeup-long`` for the 5 us record.
    * - DR6
      - A Cf ten times too small raises the gain and improves the margins,
@@ -86,9 +87,9 @@ do not exist yet are on ``signoff/pending``.
        5 mV from final, and the wake-up figure (the later of the two) still
        passes.
      - high
-     - READY moved from count 32 to count 48 (1.0 us after EN). The project
-       row ready_after_settle fails any run whose outputs settle after
-       READY.
+     - READY at a count that leaves 150 ns over the latest settling (count
+       40, 0.85 us after EN). The project row ready_after_settle fails any
+       run whose outputs settle after READY.
      - ``ready_margin_ns`` from the wakeup bench at every corner.
    * - R2-2
      - A CMFB on the first-stage loads cannot pull outputs that start at
@@ -96,11 +97,47 @@ do not exist yet are on ``signoff/pending``.
      - high
      - The CMFB drives the second-stage PMOS loads, and small bleed currents
        keep the second stage on while the pair is cut off.
-     - ``benches/block/tia_cm_start_tt.sp`` returned from both rails at tt,
-       ss_cold and ff_hot. The startup bench and its row are pending.
+     - The rail-start case of the startup bench at every corner, held by
+       the project row tia_cm_start.
    * - R2-3
      - A model gain 3 dB low reads -3 dB against a 1 dB maximum and passes.
      - high
      - ``model.gain_error_db`` is the absolute difference, tested with the
        model above and below the transistors.
      - Pending with the model bench.
+   * - DR10
+     - A probe at the TIA outputs leaves the common-mode loop inside tia_amp
+       closed, so the common-mode margin has no crossing.
+     - high
+     - tia_amp brings out CMO and CMG, subvane_rx joins them, and the
+       tia_loop bench opens the loop between them.
+     - tia_loop bench, tia_cm_stability at every corner.
+   * - DR11
+     - Magic's cap_cmim generator clamps at 30 um, and one 81.5 um Cf breaks
+       the kit's area limit for one MIM device.
+     - high
+     - 28.81 um units, eight per Cf and four per Cb, in a common-centroid
+       array. The schematic carries the same units.
+     - drc and lvs of rx_core, and the gain and I/Q rows on the extracted
+       core.
+   * - DR12
+     - The run-cost budget took the receive rate for the wakeup deck and did
+       not close.
+     - high
+     - Budget rebuilt from measured rates, limits of 190 CPU minutes, 30
+       minutes on 8 cores and 20 minutes a run.
+     - Run times in the README, with the misses on this machine listed in
+       ``signoff/pending``.
+   * - DR13
+     - A bias stuck at zero reads as settled at once, and a latched TIA
+       gives no figure that any row reads.
+     - medium
+     - Final bias currents within 20% of the EN-edge case, the ramp case
+       timed from 1.08 V, final common mode within 20 mV of VCM, and a
+       project row on tia_cm_start_ns.
+     - startup bench, bias_startup and tia_cm_start at every corner.
+   * - DR14
+     - The first-stage load fault moved no checked figure of the model.
+     - medium
+     - A model_offset bench and a second fault entry on its row.
+     - Pending with the model.
