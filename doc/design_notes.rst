@@ -136,6 +136,12 @@ from the third pulse on. The bench now reads the fourth pulse, which the
 same 1 ns transient still holds. Run: a copy of the iq bench reading pulses
 2 to 12 at ss_cold, not kept.
 
+The bench now also instantiates subvane_rx and injects its test current at
+the RF node by its flattened name, where it used to wire a copy of the top
+level. At tt on the schematic with no mismatch, the old and new benches give
+the same four baseband responses to every printed digit (-1212.56 + 713j for
+G0), and LO skews of -0.017 and 0.012 degree, from their different pulses.
+
 Gate tracks coupled to their neighbours
 ---------------------------------------
 
