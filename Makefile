@@ -17,11 +17,19 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 # LAYOUT
 
-layout: build/gds/rx_core.gds
+layout: build/extracted/rx_core_merged.spice
 
 build/gds/rx_core.gds: layout/rx_core.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_core.tcl
+
+# Magic extracts every finger as a device of its own, which made a receive
+# run 1.6 times as long as on the schematic. Parallel fingers are merged into
+# one device with m, and the kit then draws each merged device's mismatch
+# once, as it does for one device of the schematic.
+build/extracted/rx_core_merged.spice: build/gds/rx_core.gds scripts/merge_fingers.tcl
+	signoff extract layout/extract.toml rx_core
+	tclsh scripts/merge_fingers.tcl build/extracted/rx_core.spice > $@
 
 # TESTS
 # Every configuration runs whole, and the target fails if any of them fails.
