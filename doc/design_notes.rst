@@ -220,6 +220,31 @@ and at most 112 ns (ss_cold). Runs: a DC supply sweep of the bias into its
 loads at each corner, then ``signoff sim`` of the startup bench at all five
 corners, and lna_noise at ss_hot (3.68 dB).
 
+Extracted fingers slowed every run
+----------------------------------
+
+Magic extracts each finger of the drawn core as a device of its own, 112 PSP
+devices where the schematic has 16. A receive run at tt took 24 CPU minutes
+on the extracted core against 14.7 on the schematic, and a wakeup run at
+ss_hot had not finished after 60 minutes. The netlist that the benches
+simulate is now Magic's extraction with the parallel fingers merged into one
+device with m (``scripts/merge_fingers.tcl``), which keeps every wiring
+capacitor. The kit draws the mismatch of each merged device once, as it does
+for one device of the schematic, which is no more optimistic than a draw per
+finger. On the same receive run the merged netlist took 19.4 CPU minutes and
+gave 28.205 dB against 28.201 dB, and the iq bench at ss_cold gave the same
+skew to every printed digit. Runs: ``recv_base`` and ``iq`` through
+``signoff sim`` at tt and ss_cold, copies of the sign-off decks, not kept.
+
+Looser integration tolerances for the long runs
+-----------------------------------------------
+
+A larger charge tolerance (chgtol 1e-13) with no step limit cut the points of
+a 20 ns LO-running stretch by 36%, but over a whole receive run at tt it moved
+the gain from 28.205 to 28.052 dB, and a wakeup run at ss_hot with it was no
+faster. Tanh LO edges saved 3% on a wakeup run. Neither is used. Runs: copies
+of the receive and wakeup decks through ``signoff sim``, not kept.
+
 Open points from the block runs
 -------------------------------
 

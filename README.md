@@ -51,11 +51,16 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | Command | What it does |
 |---|---|
 | `make` | compiles the sequencer and runs the receive bench at tt (`CORNER=ss_cold` for another corner) |
-| `make test` | runs the unit tests of the measurement script, the whole `signoff run signoff/subvane.toml`, and prints `signoff/pending` |
+| `make test` | builds the sequencer and the drawn core, runs the unit tests of the project's scripts, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws rx_core with Magic into `build/gds/rx_core.gds` and writes its extracted netlist with the parallel fingers merged |
+| `make BENCH` | runs one bench at one corner (`make iq CORNER=ff_hot`) |
+| `make blocks` | runs the block testbenches in `benches/block/` at tt |
+| `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt` |
+| `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
 
-`make BENCH` runs one bench at one corner (`make iq CORNER=ff_hot`), `make blocks` runs the block testbenches in `benches/block/` at tt, and `make wakeup-long` runs the 5 us wake-up record.
+The project needs `signoff`, the sign-off command installed on this machine kind, beside ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and Debian's tcllib for the tone fit. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make test` prints. `.ci/run` installs what it needs and calls `make test`, and fails if any configuration fails.
 
-The project needs `signoff`, the sign-off command installed on this machine kind, beside ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make test` prints. `.ci/run` installs what it needs and calls `make test`.
+There are two configurations. `signoff/subvane.toml` (kind models) holds every row of the specification on the whole receiver, with rx_core simulated as extracted from its layout and the other blocks as schematics with estimated wire loads. `signoff/rx_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, its offset row on the extracted netlist, and the matching of its gate lines and mixer nodes.
 
 ## Layout of the project
 
@@ -63,10 +68,12 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 |---|---|
 | `spice/` | one subcircuit per block, and the top levels `subvane_rx` and `subvane` |
 | `rtl/` | the wake-up sequencer |
+| `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the configuration that extracts it |
 | `benches/` | the sign-off benches, plain ngspice decks, and `block/` with the block testbenches |
-| `scripts/measure.tcl` | the measurements that ngspice's own `meas` can't make, run after a deck |
-| `tests/` | tcltest cases for `measure.tcl`, and their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, and `merge_fingers.tcl`, which merges the extracted fingers |
+| `tests/` | tcltest cases for the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `runs/` | the crossed-corner and long wake-up configurations and their records |
 | `doc/` | the design review table and the design notes |
 
 ## Run times
