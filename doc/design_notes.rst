@@ -220,6 +220,20 @@ and at most 112 ns (ss_cold). Runs: a DC supply sweep of the bias into its
 loads at each corner, then ``signoff sim`` of the startup bench at all five
 corners, and lna_noise at ss_hot (3.68 dB).
 
+Wake-up run cut to its final-value window
+-----------------------------------------
+
+The first wakeup run held EN low from 20 to 200 ns, ran the LO from 350 ns
+and ended 1.2 us after EN, with READY at count 48. The operating point
+already has every block off, so EN now rises at 60 ns after a 40 ns reset
+pulse, the LO starts 25 ns before CLAMP falls, READY rises at count 40
+(0.847 us after EN), and the run ends 115 ns after READY, with the final
+value taken from READY to the end. The outputs settled 0.444 to 0.692 us
+after EN over the corners, so READY came 154.8 ns after the latest settling
+(ss_hot). The drift figure of the long record moved to its own post
+(``wakeup_long``), because the sign-off run now ends before 1.2 us after EN.
+Run: the CI run of commit b5aed24.
+
 Extracted fingers slowed every run
 ----------------------------------
 
@@ -248,6 +262,12 @@ of the receive and wakeup decks through ``signoff sim``, not kept.
 Open points from the block runs
 -------------------------------
 
+- On the extracted core the switch gate stays above VCM + VT + 0.1 V for
+  26.5 ps of each period at ss_cold, against the 30 ps first budgeted (47.6
+  ps at tt). The schematic read 36.4 ps there in the CI run of commit
+  cee3eed, before the pull-up went from 100 to 95 um and the core was drawn.
+  The gain still reads 26.49 dB at ss_cold, 4.5 dB over its row. Run: the receive bench at
+  ss_cold in the CI run of commit b5aed24.
 - Adjacent gate pulses overlap by about 11 ps per edge at tt (59 ps wide at
   VCM + VT against 47.6 ps). The receive bench carries the cost in its gain.
 - In power-down the TIA output stack leaks into the divider, and VCM sits

@@ -19,32 +19,39 @@ RF_IN --pad--/\/\--[Cdc]--+--[M1 cascode]--+----------------+
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, the whole `signoff run signoff/subvane.toml`) on commit cee3eed, in a fresh clone on 2026-12-19. Every analog block ran as its SPICE schematic with estimated wire loads. No layout is drawn yet, so rows that the specification judges on the extracted core are met on the schematic only, which the specification does not accept as final. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit b5aed24, in a fresh clone with an empty HOME on 2026-12-20. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, and the wakeup and powerdown benches co-simulated the sequencer. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain at 4 MHz, differential | at least 22 dB | 26.08 dB | ss_cold | met on the schematic |
-| Main function at typical (gain) | at least 22 dB | 28.04 dB | tt | met |
-| Main function at every corner (Q relative to I) | 80 to 100 deg | 89.51 deg | ss_hot | met |
-| LNA noise figure at 5.25 GHz, one LO phase on | at most 4 dB | 3.75 dB | ss_hot | met |
-| I output offset, 3 sigma, LO stopped | within 12 mV | -4.92 mV | ff_cold | met on the schematic |
-| Q output offset, 3 sigma, LO stopped | within 12 mV | -5.03 mV | ff_hot | met on the schematic |
-| I/Q gain mismatch, worst sample | at most 0.4 dB | 0.208 dB | ss_cold | met on the schematic |
-| I/Q phase mismatch, worst sample | at most 2 deg | 1.957 deg | ss_cold | met on the schematic |
-| Wake-up from EN, outputs within 5 mV | at most 2 us | 1.007 us | ss_hot | met |
-| READY after the outputs settle (project row) | at least 0 ns | 328.7 ns | ss_hot | met |
-| Supply power, LO running | at most 21 mW | 15.55 mW | tt | met |
-| Power-down current | at most 10 uA | 4.41 uA | ff_hot | met |
-| S11 over 5.15 to 5.35 GHz (stretch) | at most -10 dB | -13.27 dB | ff_cold | met |
+| Conversion gain at 4 MHz, differential | at least 22 dB | 26.49 dB | ss_cold | met |
+| Main function at typical (gain) | at least 22 dB | 28.21 dB | tt | met |
+| Main function at every corner (Q relative to I) | 80 to 100 deg | 89.52 deg | ss_hot | met |
+| LNA noise figure at 5.25 GHz, one LO phase on | at most 4 dB | 3.68 dB | ss_hot | met |
+| I output offset, 3 sigma, LO stopped | within 12 mV | -4.49 mV | ff_cold | met |
+| Q output offset, 3 sigma, LO stopped | within 12 mV | -5.84 mV | ff_cold | met |
+| I/Q gain mismatch, worst sample | at most 0.4 dB | 0.178 dB | ss_cold | met |
+| I/Q phase mismatch, worst sample | at most 2 deg | 0.961 deg | ss_hot | met |
+| Wake-up from EN, outputs within 5 mV | at most 2 us | 0.847 us | ss_hot | met |
+| READY after the outputs settle (project row) | at least 0 ns | 154.8 ns | ss_hot | met |
+| Supply power, LO running | at most 21 mW | 16.56 mW | tt | met |
+| Power-down current | at most 10 uA | 3.92 uA | ff_hot | met |
+| TIA differential phase margin | at least 45 deg | 65.9 deg | ff_hot | met |
+| TIA common-mode phase margin | at least 45 deg | 91.3 deg | ff_cold | met |
+| Bias start-up | at most 500 ns | 112 ns | ss_cold | met |
+| TIA start from both rails (project row) | at most 1000 ns | 353 ns | ss_cold | met |
+| LO pin load (project row) | at most 200 fF | 195.0 fF | ff_cold | met |
+| S11 over 5.15 to 5.35 GHz (stretch) | at most -10 dB | -13.44 dB | ff_cold | met |
 | IIP3 from the model (stretch) | at least -15 dBm | none | | no model yet |
-| TIA differential and common-mode phase margin | at least 45 deg | none | | pending |
-| Bias start-up | at most 500 ns | none | | pending |
 | Model gain against the transistors | at most 1 dB | none | | pending |
 | Sequencer bench, reset test, slack and routing | | none | | pending |
 
-The receive bench also prints the switch gate drive. At tt the gates peak at 1.32 V and stay above VCM + VT + 0.1 V for 54.3 ps of each period, with 5.60 mW drawn from VDDLO. At ss_cold they peak at 1.18 V and stay above that level for 36.4 ps, against the plan's 30 ps. The noise figure row is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 3.5 to 5.5 dB over the corners (`nf_rf_node_db`). The wakeup bench's LO-running output DC (`vout_dc_i_mv`, `vout_dc_q_mv`) is under 1 uV at every corner, because the run has no mismatch.
+signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner, and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.061% of each other at worst (the rows allow 2%). The mixer nodes differ by 8.5 fF of wiring on 15.4 pF each.
 
-The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons.
+On the schematic, a `signoff sim signoff/subvane.toml iq --schematic` run on commit 22615c9, whose circuits are those of b5aed24, at all five corners with 30 samples each gave a worst I/Q phase error of 0.752 degree (ss_cold) and a worst gain error of 0.178 dB (ss_cold), so the layout adds 0.21 degree and no gain error to the worst sample.
+
+The receive bench also prints the switch gate drive. At tt the gates peak at 1.31 V and stay above VCM + VT + 0.1 V for 47.6 ps of each period, with 6.39 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above that level for 26.5 ps, under the 30 ps that the plan first budgeted, and the gain there is still 4.5 dB over its row. The noise figure row is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 3.6 to 5.4 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not estimated yet.
+
+The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) found every block working at all eight crossings, with the LO pin load over 200 fF at the fast, hot crossing with 1.32 V before the pull-up was reduced.
 
 ## Using it
 
@@ -78,16 +85,22 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 
 ## Run times
 
-Measured in the same CI run, on a machine with 8 cores, with one ngspice thread per run. Times are wall-clock seconds of one run at tt, except powerdown, whose only corner is ff_hot.
+Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck to the end of its log.
 
-| Bench | Run at tt | Runs in CI |
+| Bench | One run | Runs in CI |
 |---|---|---|
-| receive | 351 s (329 to 357 s over the corners) | 5 |
-| lna_noise | 1 s | 5 |
-| s11 | 1 s | 5 |
-| offset | 1 s a sample | 150 |
-| iq | 5 s a sample | 150 |
-| wakeup | 1802 s (1457 to 2105 s over the corners) | 5 |
-| powerdown | 9 s at ff_hot | 1 |
+| receive | 1092 s at tt (1035 to 1312 s over the corners) | 5 |
+| wakeup | 3425 s at tt (2636 to 4176 s over the corners) | 5 |
+| iq | 6 to 15 s a sample | 150 |
+| offset | 1 to 5 s a sample (1 to 8 s on the rx_core configuration) | 150 and 150 |
+| startup | 70 s at tt (66 to 74 s) | 5 |
+| tia_loop | 12 s at tt (12 to 26 s) | 5, and 5 more for the Miller fault |
+| powerdown | 28 s at ff_hot | 1 |
+| lo_buffer_pulse | 17 s at ff_cold | 1 |
+| lna_noise | 2 to 5 s | 5 |
+| s11 | 1 to 3 s | 5 |
+| core_caps (rx_core) | 1 s | 5 |
 
-The whole CI run took 41 minutes of wall-clock time and 188 CPU minutes, within the plan's 200 CPU minutes. On a 2-core machine it would take about 95 minutes. The wakeup bench carries `minutes = 60` because its runs exceed 20 minutes. A 5 us wake-up (`make wakeup-long`) took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch.
+The whole CI run took 93 minutes of wall-clock time and 419 CPU minutes: signoff/rx_core.toml 5 minutes, with DRC, LVS and its 150 offset runs, and signoff/subvane.toml 88 minutes. The five wakeup runs started only after the receive runs and most of the short ones, and ran for the last 75 minutes. That misses the plan's budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run, by 229 CPU minutes and 63 minutes, and every wakeup run and two receive runs are over 20 minutes. On a machine twice as slow it would not finish within the 120 minutes that CI allows. This machine runs a receive deck at about 3 CPU seconds per nanosecond of running LO, where the budget took 1 s from a faster machine, and the design has grown since the first cut: the drawn core brings its wiring capacitance, the bias its cascodes and the LO buffers their finger groups. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run here. The CI run on b5aed24 had 60 and 150 for receive and wakeup, which were raised after it to 70 and 210.
+
+A 5 us wake-up record (`make wakeup-long`) was last run at commit 3e7a14c, before the core was drawn, and took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch. It has not been run on this design.
