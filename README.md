@@ -49,7 +49,7 @@ signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS
 
 On the schematic, a `signoff sim signoff/subvane.toml iq --schematic` run on commit 22615c9, whose circuits are those of b5aed24, at all five corners with 30 samples each gave a worst I/Q phase error of 0.752 degree (ss_cold) and a worst gain error of 0.178 dB (ss_cold), so the layout adds 0.21 degree and no gain error to the worst sample.
 
-The receive bench also prints the switch gate drive. At tt the gates peak at 1.31 V and stay above VCM + VT + 0.1 V for 47.6 ps of each period, with 6.39 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above that level for 26.5 ps, under the 30 ps that the plan first budgeted, and the gain there is still 4.5 dB over its row. The noise figure row is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 3.6 to 5.4 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not estimated yet.
+The receive bench also prints the switch gate drive. At tt the gates peak at 1.31 V and stay above VCM + VT + 0.1 V for 47.6 ps of each period, with 6.39 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above that level for 26.5 ps, under the 30 ps first budgeted for it, and the gain there is still 4.5 dB over its row. The noise figure row is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 3.6 to 5.4 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not estimated yet.
 
 The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) found every block working at all eight crossings, with the LO pin load over 200 fF at the fast, hot crossing with 1.32 V before the pull-up was reduced.
 
@@ -101,6 +101,6 @@ Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngsp
 | s11 | 1 to 3 s | 5 |
 | core_caps (rx_core) | 1 s | 5 |
 
-The whole CI run took 93 minutes of wall-clock time and 419 CPU minutes: signoff/rx_core.toml 5 minutes, with DRC, LVS and its 150 offset runs, and signoff/subvane.toml 88 minutes. The five wakeup runs started only after the receive runs and most of the short ones, and ran for the last 75 minutes. That misses the plan's budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run, by 229 CPU minutes and 63 minutes, and every wakeup run and two receive runs are over 20 minutes. On a machine twice as slow it would not finish within the 120 minutes that CI allows. This machine runs a receive deck at about 3 CPU seconds per nanosecond of running LO, where the budget took 1 s from a faster machine, and the design has grown since the first cut: the drawn core brings its wiring capacitance, the bias its cascodes and the LO buffers their finger groups. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run here. The CI run on b5aed24 had 60 and 150 for receive and wakeup, which were raised after it to 70 and 210.
+The whole CI run took 93 minutes of wall-clock time and 419 CPU minutes: signoff/rx_core.toml 5 minutes, with DRC, LVS and its 150 offset runs, and signoff/subvane.toml 88 minutes. The five wakeup runs started only after the receive runs and most of the short ones, and ran for the last 75 minutes. That misses the run-time budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run, by 229 CPU minutes and 63 minutes, and every wakeup run and two receive runs are over 20 minutes. On a machine twice as slow it would not finish within the 120 minutes that CI allows. This machine runs a receive deck at about 3 CPU seconds per nanosecond of running LO, where the budget took 1 s, measured on a faster machine, and the design has grown since the first cut: the drawn core brings its wiring capacitance, the bias its cascodes and the LO buffers their finger groups. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run here. The CI run on b5aed24 had 60 and 150 for receive and wakeup, which were raised after it to 70 and 210.
 
 A 5 us wake-up record (`make wakeup-long`) was last run at commit 3e7a14c, before the core was drawn, and took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch. It has not been run on this design.
