@@ -15,6 +15,26 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+.PHONY: sequencer flow
+
+sequencer:
+	tclsh scripts/sequencer.tcl
+
+# The flow starts from an empty folder every time, because ORFS does not
+# rerun its steps when only the SDC or the configuration has changed. Its
+# gate-level netlist then becomes a subcircuit of the kit's cells for the
+# powerdown bench.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow > build/flow/flow.log 2>&1 \
+	  || { tail -40 build/flow/flow.log; exit 1; }
+	tclsh scripts/verilog_to_spice.tcl $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) sequencer_cells "CLK EN BIAS_EN LNA_EN CLAMP READY" > build/flow/sequencer_cells.tmp
+	mv build/flow/sequencer_cells.tmp build/flow/sequencer_cells.sp
+
 # LAYOUT
 
 layout: build/extracted/rx_core_merged.spice
@@ -34,7 +54,7 @@ build/extracted/rx_core_merged.spice: build/gds/rx_core.gds scripts/merge_finger
 # TESTS
 # Every configuration runs whole, and the target fails if any of them fails.
 
-test: rtl layout unit signoff pending
+test: rtl layout flow unit signoff pending
 
 unit:
 	tclsh tests/all.tcl
@@ -91,3 +111,38 @@ wakeup-long: rtl
 	signoff sim runs/wakeup_long.toml wakeup_long --corner tt,ss_cold --at tstop=5.06u | tee build/wakeup_long.log; \
 	{ echo "# make wakeup-long at commit $$commit, $$(date -u +%Y-%m-%d)"; \
 	  grep -E '^wakeup_long (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt
+
+# DATASHEET
+# RUN is the folder that a signoff run leaves. It records no commit or date,
+# so the caller gives both (COMMIT= and DATE=).
+
+.PHONY: datasheet
+RUN ?= build/signoff/subvane
+RUN_CONFIG ?= signoff/subvane.toml
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+datasheet: build/gds/rx_core.gds
+	tclsh scripts/datasheet.tcl $(RUN) $(RUN_CONFIG) "$(COMMIT)" "$(DATE)" doc/results.rst build/datasheet
+	rm -f doc/images/gain.png doc/images/baseband.png doc/images/wakeup.png
+	gnuplot -c doc/plots.gp build/datasheet doc/images
+	$(PYTHON_EXE) scripts/render_layout.py build/gds/rx_core.gds $(LAYER_PROPERTIES) doc/images/rx_core_layout.png
+
+# MODEL PARAMETERS
+# The sequencer's bench reads each corner's baseband parameters from
+# tests/cases. MODEL_CONFIG is named by its file, as its run folder is.
+
+.PHONY: model-params
+MODEL_CONFIG ?= signoff/subvane.toml
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+MODEL_RUNS = build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model_offset/spec/model_offset
+
+model-params: rtl
+	rm -rf $(MODEL_RUNS)
+	signoff sim $(MODEL_CONFIG) model_offset --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2
+	commit=$$(git rev-parse --short HEAD); \
+	for corner in $(MODEL_CORNERS); do \
+	  test -f $(MODEL_RUNS)/$$corner/baseband.params || { echo "no baseband parameters at $$corner"; exit 1; }; \
+	  { echo "# Written by the model_offset bench at $$corner on commit $$commit. Rewrite with make model-params."; \
+	    cat $(MODEL_RUNS)/$$corner/baseband.params; } > tests/cases/baseband_$$corner.params; \
+	done

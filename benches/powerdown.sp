@@ -7,7 +7,19 @@ Subvane power-down current, whole IP entered from the active state, clock stoppe
 .include ../spice/tia_amp.sp
 .include ../spice/clamp.sp
 .include ../spice/subvane_rx.sp
-.include ../spice/subvane.sp
+.include $ROOT/build/flow/sequencer_cells.sp
+
+* RECEIVER WITH THE SEQUENCER AS STANDARD CELLS
+* The same level as subvane, with the routed sequencer's own cells in place
+* of its d_cosim model, so that their leakage is counted.
+.subckt subvane_cells RF_IN LOB_0 LOB_90 LOB_180 LOB_270 CLK EN READY OUT_IP OUT_IN OUT_QP OUT_QN VDD VDDLO VSS
+XSEQ CLK EN BIAS_EN_A LNA_EN_A CLAMP_A READY_A VDD VSS sequencer_cells
+XBUFB BIAS_EN BIAS_EN_A VDD VSS sg13g2_buf_2
+XBUFL LNA_EN  LNA_EN_A  VDD VSS sg13g2_buf_2
+XBUFC CLAMP   CLAMP_A   VDD VSS sg13g2_buf_2
+XBUFR READY   READY_A   VDD VSS sg13g2_buf_2
+XRX RF_IN LOB_0 LOB_90 LOB_180 LOB_270 BIAS_EN LNA_EN CLAMP OUT_IP OUT_IN OUT_QP OUT_QN VDD VDDLO VSS subvane_rx
+.ends subvane_cells
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -28,7 +40,7 @@ VLO90  lob90  0 {vdd}
 VLO180 lob180 0 {vdd}
 VLO270 lob270 0 {vdd}
 
-XIP rf_in lob0 lob90 lob180 lob270 clk en ready oip oin oqp oqn vdd vddlo 0 subvane
+XIP rf_in lob0 lob90 lob180 lob270 clk en ready oip oin oqp oqn vdd vddlo 0 subvane_cells
 
 * OUTPUT LOADS
 RLI oip oin 10k

@@ -259,8 +259,43 @@ the gain from 28.205 to 28.052 dB, and a wakeup run at ss_hot with it was no
 faster. Tanh LO edges saved 3% on a wakeup run. Neither is used. Runs: copies
 of the receive and wakeup decks through ``signoff sim``, not kept.
 
+Model gain from the gate waveform alone
+---------------------------------------
+
+The first model took the mixer's first-harmonic factor from the switch gate
+waveform alone (0.448 to 0.450). The composed gain then read 0.87 dB above
+the full-chain transient at tt and 2.0 dB above it at ss_hot, against the
+1 dB row, because the switches' harmonic currents into the RF node
+capacitance shunt part of the RF current, as the architecture's gain
+section expects, and part is lost in the RF node's own capacitance. The
+mixer block run now holds the four baseband nodes at VCM with the LO
+running for 6 ns, reads the RF current into the running mixer, the baseband
+current that it delivers and the shunt admittance at the held nodes, and the
+model divides the baseband current between that shunt and the TIA's input
+impedance. The composed gain then agreed within 0.09 dB at tt, ss_hot and
+ff_cold. The gate-waveform factor is still printed beside it. Runs: the
+model bench through ``signoff sim`` at tt, ss_hot and ff_cold, before CI.
+
+A full-chain transient of 200 ns, fitted from 100 ns, read 0.21 dB low at
+ss_hot, where the baseband settles slowest. The chain runs 240 ns and is
+fitted from 140 ns, which gave 28.197 and 27.380 dB against 28.205 and
+27.392 dB from the 350 ns receive bench at tt and ss_hot.
+
 Open points from the block runs
 -------------------------------
+
+- The model's settling after CLAMP falls comes from a TIA block run with the
+  LO stopped that starts from the clamped outputs (58 to 121 ns over the
+  corners). The wakeup bench settles about 310 ns after CLAMP falls at
+  ss_hot, partly because its outputs start far below VCM: the co-simulated
+  sequencer's outputs are all low at the operating point, so CLAMP is low
+  there, and the 40 ns reset pulse leaves the outputs at 44 to 47 mV at tt when
+  CLAMP falls, against about 0.3 V final. The transistor figure is therefore
+  the conservative one, and the model's wake-up is optimistic.
+- With the sequencer as the kit's cells, the powerdown bench adds about
+  0.83 uA at ff_hot (4.75 uA against 3.92 uA with the co-simulated
+  sequencer), against the 0.2 uA first budgeted for the cells. The total is
+  still under half of its row.
 
 - On the extracted core the switch gate stays above VCM + VT + 0.1 V for
   26.5 ps of each period at ss_cold, against the 30 ps first budgeted (47.6

@@ -473,3 +473,312 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "measure.tcl"} {
         exit 1
     }
 }
+
+# MODEL PARAMETERS AND FIGURES
+
+# Single pole from a transimpedance at a low frequency and at a tone, each {re im}.
+proc measure::pole {low tone frequency} {
+    set magnitude_low [expr {hypot([lindex $low 0], [lindex $low 1])}]
+    set magnitude_tone [expr {hypot([lindex $tone 0], [lindex $tone 1])}]
+    if {$magnitude_low <= 0 || $magnitude_tone <= 0} {
+        error "a pole needs a response at both frequencies"
+    }
+    if {$magnitude_tone >= $magnitude_low} {
+        error "the response does not fall between the low frequency and $frequency Hz"
+    }
+    return [expr {$frequency / sqrt(($magnitude_low / $magnitude_tone) ** 2 - 1.0)}]
+}
+
+# Gain g and cubic coefficient c of output = g (A - 3/4 c A^3), the fundamental
+# of a memoryless g (x - c x^3) driven at amplitude A, from two amplitudes.
+proc measure::cubic {amplitude1 output1 amplitude2 output2} {
+    foreach value [list $amplitude1 $output1 $amplitude2 $output2] {
+        if {![is_number $value] || $value <= 0} {
+            error "a cubic fit needs positive amplitudes and outputs, not $value"
+        }
+    }
+    if {$amplitude1 == $amplitude2} {
+        error "a cubic fit needs two different amplitudes"
+    }
+    # The output over the amplitude is linear in the amplitude squared.
+    set ratio1 [expr {$output1 / $amplitude1}]
+    set ratio2 [expr {$output2 / $amplitude2}]
+    set square1 [expr {$amplitude1 ** 2}]
+    set square2 [expr {$amplitude2 ** 2}]
+    set gain [expr {($ratio1 * $square2 - $ratio2 * $square1) / ($square2 - $square1)}]
+    set slope [expr {($ratio2 - $ratio1) / ($square2 - $square1)}]
+    return [dict create gain $gain coefficient [expr {-4.0 * $slope / (3.0 * $gain)}]]
+}
+
+# Largest deviation of any trace from its final value after 'after', with its sign.
+proc measure::excursion {times traces finals after} {
+    set largest 0.0
+    set found 0
+    foreach trace $traces final $finals {
+        foreach time $times value $trace {
+            if {$time < $after} continue
+            set found 1
+            if {abs($value - $final) > abs($largest)} {
+                set largest [expr {$value - $final}]
+            }
+        }
+    }
+    if {!$found} {
+        error "no sample lies after $after"
+    }
+    return $largest
+}
+
+# Linear interpolation of a trace at the given instants, which must lie inside it.
+proc measure::resample {times values instants} {
+    set index 1
+    set last [expr {[llength $times] - 1}]
+    lmap instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "$instant lies outside the trace"
+        }
+        while {$index < $last && [lindex $times $index] < $instant} {
+            incr index
+        }
+        set early [lindex $times $index-1]
+        set step [expr {[lindex $times $index] - $early}]
+        set share [expr {$step > 0 ? ($instant - $early) / $step : 0.0}]
+        expr {[lindex $values $index-1] + $share * ([lindex $values $index] - [lindex $values $index-1])}
+    }
+}
+
+# First-harmonic factor of each mixer pair, from the four gate voltages over the
+# last 'periods' LO periods. The RF current divides between the switches in
+# proportion to their overdrive above 'threshold'. When no switch conducts, the
+# RF node holds the charge until the next switch closes, so that share goes to
+# the next switch. An ideal 25% mixer gives sqrt(2)/pi.
+proc measure::mixer_factor {times gates threshold frequency periods} {
+    foreach phase {0 90 180 270} {
+        if {![dict exists $gates $phase]} {
+            error "the mixer factor needs the $phase degree gate"
+        }
+    }
+    set period [expr {1.0 / $frequency}]
+    set points [expr {400 * $periods}]
+    set end [lindex $times end]
+    set start [expr {$end - $periods * $period}]
+    if {$start < [lindex $times 0]} {
+        error "the gates span less than $periods LO periods"
+    }
+    set instants {}
+    for {set index 0} {$index < $points} {incr index} {
+        lappend instants [expr {$start + ($index + 0.5) * $periods * $period / $points}]
+    }
+    set drives {}
+    foreach phase {0 90 180 270} {
+        lappend drives [lmap value [resample $times [dict get $gates $phase] $instants] {
+            expr {max(0.0, $value - $threshold)}
+        }]
+    }
+
+    # Shares of each instant, gaps left empty
+    set shares {}
+    set conducting 0
+    for {set index 0} {$index < $points} {incr index} {
+        set sum 0.0
+        foreach drive $drives {
+            set sum [expr {$sum + [lindex $drive $index]}]
+        }
+        if {$sum > 0} {
+            lappend shares [lmap drive $drives {expr {[lindex $drive $index] / $sum}}]
+            incr conducting
+        } else {
+            lappend shares {}
+        }
+    }
+    if {$conducting == 0} {
+        error "no switch gate rises above $threshold V"
+    }
+
+    # Gaps take the shares of the next conducting instant, around the window
+    for {set index [expr {$points - 1}]} {$index >= 0} {incr index -1} {
+        if {[lindex $shares $index] ne ""} {
+            set next [lindex $shares $index]
+            break
+        }
+    }
+    for {set index [expr {$points - 1}]} {$index >= 0} {incr index -1} {
+        if {[lindex $shares $index] eq ""} {
+            lset shares $index $next
+        } else {
+            set next [lindex $shares $index]
+        }
+    }
+
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set factors {}
+    foreach {plus minus} {0 2 1 3} {
+        set re 0.0
+        set im 0.0
+        foreach instant $instants share $shares {
+            set difference [expr {[lindex $share $plus] - [lindex $share $minus]}]
+            set re [expr {$re + $difference * cos($omega * $instant)}]
+            set im [expr {$im - $difference * sin($omega * $instant)}]
+        }
+        lappend factors [expr {hypot($re, $im) / $points}]
+    }
+    return [dict create factor_i [lindex $factors 0] factor_q [lindex $factors 1]]
+}
+
+proc measure::gain_error {model_db transistor_db} {
+    foreach value [list $model_db $transistor_db] {
+        if {![is_number $value]} {
+            error "a gain error needs two gains in dB, not '$value'"
+        }
+    }
+    return [expr {abs($model_db - $transistor_db)}]
+}
+
+# Least-squares fit of several tones of known frequency plus an offset.
+# Returns the amplitude of each tone in the order given.
+proc measure::tones {times values frequencies} {
+    set size [expr {2 * [llength $frequencies] + 1}]
+    if {[llength $times] != [llength $values] || [llength $times] < 2 * $size} {
+        error "a fit of [llength $frequencies] tones needs [expr {2 * $size}] or more samples of time and value"
+    }
+    set omegas [lmap frequency $frequencies {expr {2.0 * acos(-1) * $frequency}}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach time $times value $values {
+        set basis {1.0}
+        foreach omega $omegas {
+            lappend basis [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            lset vector $row [expr {[lindex $vector $row] + [lindex $basis $row] * $value}]
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+        }
+    }
+    if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
+        error "the tone fit is singular ($solution)"
+    }
+    foreach coefficient $solution {
+        if {[regexp -nocase {inf|nan} $coefficient]} {
+            error "the tone fit is singular"
+        }
+    }
+    lmap {cosine sine} [lrange $solution 1 end] {expr {hypot($cosine, $sine)}}
+}
+
+# Power in dBm available from a source of this available voltage amplitude, into 50 ohm.
+proc measure::available_dbm {amplitude} {
+    if {![is_number $amplitude] || $amplitude <= 0} {
+        error "an available power needs a positive amplitude, not '$amplitude'"
+    }
+    return [expr {10.0 * log10($amplitude ** 2 / (2.0 * 50.0) / 1e-3)}]
+}
+
+# Input IP3 of a two-tone output, each tone at 'available' volts: the worse of
+# the two sides, each from its own tone and the IM3 product beside it.
+proc measure::iip3 {times values low high available} {
+    if {$high <= $low} {
+        error "the high tone must lie above the low tone"
+    }
+    set lower_product [expr {2.0 * $low - $high}]
+    set upper_product [expr {2.0 * $high - $low}]
+    if {$lower_product <= 0} {
+        error "the lower IM3 product falls at or below DC"
+    }
+    lassign [tones $times $values [list $low $high $lower_product $upper_product]] \
+        low_amplitude high_amplitude lower_amplitude upper_amplitude
+    if {$lower_amplitude <= 0 || $upper_amplitude <= 0} {
+        error "the output holds no IM3 product"
+    }
+    set input [available_dbm $available]
+    set lower [expr {$input + 10.0 * log10($low_amplitude / $lower_amplitude)}]
+    set upper [expr {$input + 10.0 * log10($high_amplitude / $upper_amplitude)}]
+    return [expr {min($lower, $upper)}]
+}
+
+# Amplitude of the difference between the tones fitted to two runs on the same time base.
+proc measure::tone_difference {times1 values1 times2 values2 frequency} {
+    set phasors {}
+    foreach times [list $times1 $times2] values [list $values1 $values2] {
+        lassign [tone $times $values $frequency] amplitude phase
+        set radians [expr {$phase * acos(-1) / 180.0}]
+        lappend phasors [list [expr {$amplitude * cos($radians)}] [expr {$amplitude * sin($radians)}]]
+    }
+    lassign $phasors first second
+    return [expr {hypot([lindex $first 0] - [lindex $second 0], [lindex $first 1] - [lindex $second 1])}]
+}
+
+# Admittances that a running mixer presents at its held baseband nodes, each a
+# dict of the currents into the four nodes (jip jin jqp jqn) averaged over
+# whole LO periods: with every node at VCM, with each I node moved by 'step'
+# (plus on IP, minus on IN) and likewise each Q node. The path through Rf,
+# read with the switches open, is taken out. Returns the differential current
+# drawn from each pair per volt across a pair: y_ii and y_qi for the I pair
+# moved, y_iq and y_qq for the Q pair moved.
+proc measure::shunt {baseline moved_i moved_q step rf_path} {
+    foreach currents [list $baseline $moved_i $moved_q] {
+        foreach name {jip jin jqp jqn} {
+            if {![dict exists $currents $name] || ![is_number [dict get $currents $name]]} {
+                error "the shunt needs a current $name in every run"
+            }
+        }
+    }
+    if {![is_number $step] || $step == 0} {
+        error "the shunt needs a step other than zero"
+    }
+    set volts [expr {2.0 * $step}]
+    set figures [dict create]
+    foreach {moved suffix} [list $moved_i i $moved_q q] {
+        foreach pair {i q} {
+            set drawn [expr {([dict get $moved j${pair}p] - [dict get $baseline j${pair}p]) \
+                - ([dict get $moved j${pair}n] - [dict get $baseline j${pair}n])}]
+            set admittance [expr {$drawn / $volts}]
+            if {$pair eq $suffix} {
+                set admittance [expr {$admittance - $rf_path}]
+            }
+            dict set figures y_$pair$suffix $admittance
+        }
+    }
+    return $figures
+}
+
+# Share of the mixer's baseband current that reaches a TIA of differential
+# input impedance z_input ({re im}) rather than the shunt. For a tone above the
+# LO the Q nodes lead the I nodes by a quarter period, so the Q pair adds
+# j y_iq to the current drawn from the I pair.
+proc measure::shunt_factor {z_input y_ii y_iq} {
+    lassign $z_input re im
+    foreach value [list $re $im $y_ii $y_iq] {
+        if {![is_number $value]} {
+            error "the shunt factor needs numbers, not '$value'"
+        }
+    }
+    set loss_re [expr {1.0 + $re * $y_ii - $im * $y_iq}]
+    set loss_im [expr {$re * $y_iq + $im * $y_ii}]
+    set magnitude [expr {hypot($loss_re, $loss_im)}]
+    if {$magnitude <= 0} {
+        error "the shunt takes the whole baseband current"
+    }
+    return [expr {1.0 / $magnitude}]
+}
+
+# Magnitude of the differential baseband current that a running mixer delivers
+# into its held nodes, from the node currents (jip jin jqp jqn) with the RF tone
+# and without it. The I and Q pairs carry the IF in quadrature, so over a few
+# LO periods their two values give its amplitude.
+proc measure::held_current {tone still} {
+    foreach currents [list $tone $still] {
+        foreach name {jip jin jqp jqn} {
+            if {![dict exists $currents $name] || ![is_number [dict get $currents $name]]} {
+                error "the held current needs a current $name in both runs"
+            }
+        }
+    }
+    set pairs {}
+    foreach pair {i q} {
+        lappend pairs [expr {([dict get $tone j${pair}p] - [dict get $still j${pair}p]) \
+            - ([dict get $tone j${pair}n] - [dict get $still j${pair}n])}]
+    }
+    return [expr {hypot([lindex $pairs 0], [lindex $pairs 1])}]
+}

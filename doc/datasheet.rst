@@ -1,0 +1,193 @@
+Subvane datasheet
+=================
+
+Subvane is a 5.25 GHz direct-conversion receiver front end in IHP SG13G2,
+from the antenna pin to I/Q baseband, built with sg13_lv MOS only. An
+inductively degenerated cascode LNA turns the antenna voltage into an RF
+current, which a cap_cmim coupling capacitor passes to a four-phase 25%
+passive NMOS mixer. Each channel's mixer outputs drive the virtual ground of
+a two-stage Miller TIA, whose rsil and cap_cmim feedback converts the
+baseband current to a voltage and sets the single baseband pole near 10 MHz.
+A beta-multiplier bias feeds the LNA and both TIAs, an rhigh divider and
+clamp hold the outputs in power-down, and a SystemVerilog sequencer releases
+the blocks in turn after EN and then raises READY.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Type
+     - Function
+   * - RF_IN
+     - input
+     - RF input from a 50 ohm source. The pad and its wiring are estimated at
+       80 fF. ESD protection belongs to the pad ring.
+   * - LOB_0, LOB_90, LOB_180, LOB_270
+     - input
+     - Four-phase LO, active-low 25% pulses at 5.25 GHz. LOB_90 is centred a
+       quarter period after LOB_0, so the Q output leads the I output for an
+       RF tone above the LO. Each pin drives one inverter, which drives one
+       mixer switch.
+   * - CLK
+     - input
+     - Sequencer clock, 50 MHz. It can be stopped in power-down.
+   * - EN
+     - input
+     - High wakes the receiver. Low resets the sequencer at once and powers
+       the receiver down.
+   * - READY
+     - output
+     - Asserted a fixed number of clock periods after EN, late enough that
+       the outputs have settled (row ready_after_settle).
+   * - OUT_IP, OUT_IN
+     - output
+     - I baseband output, differential.
+   * - OUT_QP, OUT_QN
+     - output
+     - Q baseband output, differential.
+   * - VDD
+     - supply
+     - Supply of the LNA, TIAs, bias, clamp and sequencer.
+   * - VDDLO
+     - supply
+     - Supply of the four LO buffers, at the same voltage as VDD. It is a pin
+       of its own so that the LO power can be read apart.
+   * - VSS
+     - ground
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+The receiver is specified from 1.08 to 1.32 V on VDD and VDDLO and from
+-40 to 105 C. We simulate it at five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_hot
+     - slow
+     - worst case
+     - 1.08 V
+     - 105 C
+   * - ss_cold
+     - slow
+     - worst case
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - fast
+     - best case
+     - 1.32 V
+     - 105 C
+   * - ff_cold
+     - fast
+     - best case
+     - 1.32 V
+     - -40 C
+
+The testbenches drive and load the IP as follows:
+
+- Each LO pin is driven from 0 to VDD through 50 ohm, with 20 ps edges and
+  25% duty at 5.25 GHz.
+- CLK and EN are driven from 0 to VDD through 50 ohm, the clock with 200 ps
+  edges.
+- RF_IN sees a 50 ohm source. The receive testbench applies a tone 4 MHz
+  above the LO at -40 dBm available power.
+- Each output pair is loaded by 10 kohm across it and 2 pF from each side to
+  VSS. READY is loaded by 10 fF.
+
+Wake-up and power-down
+----------------------
+
+While EN is low, BIAS_EN and LNA_EN are low and CLAMP is high. The bias,
+the LNA, the TIAs and the LO buffers are off, the LO buffers' supply header
+is open and pull-downs hold every switch gate low. Each output pair is
+shorted and held at VCM (VDD/4) by an rhigh divider. The LO must be static and the clock may be stopped. EN must
+be held low until VDD has reached 1.08 V, so that the sequencer starts from
+its reset state.
+
+When EN rises, the sequencer synchronises it in two flip-flops and counts
+clock periods. The times below are those of the wakeup testbench. They
+depend on the phase of EN against the clock and can differ by up to one
+period (20 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Event
+     - After EN
+   * - 0
+     - BIAS_EN rises, the bias starts
+     - 45 ns
+   * - 8
+     - LNA_EN rises, the LNA and the LO buffers start
+     - 205 ns
+   * - 16
+     - CLAMP falls, the outputs are released and the TIAs start
+     - 365 ns
+   * - 40
+     - READY rises and the count stops
+     - 845 ns
+
+EN falling resets the sequencer without waiting for a clock edge, so the
+receiver returns to power-down at once.
+
+How the figures were taken
+--------------------------
+
+The analog figures come from ngspice with the PDK's models, run by the
+sign-off command at each corner. The source column of the results table says
+what was simulated:
+
+- rx_core (the mixer switches, both TIA input pairs and their feedback) is
+  simulated as extracted from its layout in every testbench that holds it.
+  The other analog blocks are schematics with estimated wire loads.
+- The wakeup and powerdown testbenches co-simulate the sequencer through
+  d_cosim.
+- The LO pin load comes from a testbench of the LO buffer alone, on the
+  schematic.
+- Mismatch rows take 30 fixed-seed samples at each corner.
+- The IIP3 and the model's agreement with the transistors come from the
+  real-number SystemVerilog model.
+- The sequencer rows come from its Icarus testbenches and from the OpenROAD
+  flow, at one corner.
+- The noise figure is a .noise estimate of the LNA loaded by the mixer and
+  the TIA with one LO phase held on, because ngspice has no periodic noise
+  analysis. The receiver's noise at baseband is not estimated.
+
+Note that the row titles are the about lines of the sign-off configuration,
+which keep the specification's wording. The S11 row is worded for the
+schematic, but its testbench simulates the extracted core behind the LNA like
+every other testbench that holds it.
+
+.. include:: results.rst
+
+Layout
+------
+
+The drawn core (rx_core) is 387 um by 368 um. The mixer switch row and the
+common-centroid TIA input pairs sit at the top, above the rsil feedback strip.
+The cap_cmim array of the feedback and baseband capacitors fills the rest.
+Its columns are placed so that every capacitor shares the array's centre.
+The picture is rendered from ``build/gds/rx_core.gds`` by KLayout with the
+PDK's layer properties (``make datasheet``).
+
+.. figure:: images/rx_core_layout.png
+
+   rx_core as drawn.

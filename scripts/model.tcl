@@ -1,0 +1,312 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable decks [file join $root benches model]
+    variable band 5e-3
+    variable tone 4e6
+    variable available [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}]
+    # The chain runs to 240 ns and its tone is fitted from 140 ns. A fit from
+    # 100 ns to 200 ns read 0.2 dB under the 350 ns receive bench at ss_hot,
+    # where the baseband settles slowest.
+    variable chain_from 140e-9
+    variable two_tone [expr {sqrt(8.0 * 50 * 1e-6) / 2.0}]
+
+    variable baseband_names {transimpedance pole offset_i offset_q common_mode clamp_level tia_cubic settle_time settle_excursion settle_band}
+    variable rf_names {lna_gm lna_cubic mixer_factor}
+}
+
+# SIMULATION
+
+# Copies a block deck into the run folder behind the corner's header and netlist.
+proc model::compose {name} {
+    variable decks
+    set folder [measure::environment SIGNOFF_DIR]
+    set lines [split [measure::read_text [file join $decks $name.sp] deck] \n]
+    set composed [list [lindex $lines 0] \
+        ".include \"[measure::environment SIGNOFF_HEADER]\"" \
+        ".include \"[measure::environment SIGNOFF_NETLIST]\""]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file normalize [file join $decks $path]]"
+        }
+        lappend composed $line
+    }
+    set path [file join $folder $name.sp]
+    set stream [open $path w]
+    puts $stream [join $composed \n]
+    close $stream
+    return $path
+}
+
+# Runs one block deck and fails on any error that ngspice reports.
+proc model::simulate {name} {
+    set deck [compose $name]
+    set folder [file dirname $deck]
+    set log [file join $folder $name.log]
+    set started [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    set text [measure::read_text $log log]
+    set errors [regexp -all -inline -line {^.*(?:\mError\M|\mERROR\M|\mFatal\M|error:|aborted|[Tt]imestep too small|no such command|Unable to open|failed!|is not a valid|[Uu]ndefined parameter).*$} $text]
+    if {$failed || [llength $errors] > 0} {
+        error "ngspice failed on $name.sp: [join [lrange $errors 0 2] {; }] (see $log)"
+    }
+    puts [format "%s_seconds = %.1f" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $folder
+}
+
+proc model::table {folder file} {
+    measure::read_table [file join $folder $file]
+}
+
+# BASEBAND BLOCK RUNS
+
+proc model::baseband {} {
+    variable band
+    variable tone
+    set folder [simulate tia]
+    set values [measure::read_values [file join $folder tia.txt]]
+    set low [list [measure::value $values re_low] [measure::value $values im_low]]
+    set high [list [measure::value $values re_tone] [measure::value $values im_tone]]
+    set magnitude [expr {hypot([lindex $low 0], [lindex $low 1])}]
+    set transimpedance [expr {[lindex $low 0] < 0 ? -$magnitude : $magnitude}]
+
+    # Compression of the differential output at the tone
+    set outputs {}
+    foreach amplitude {20 100} {
+        set table [table $folder tia_${amplitude}u.dat]
+        lassign [measure::window [measure::column $table time] [measure::column $table vi] 150e-9 400e-9] times trace
+        lappend outputs [expr {2e-6 * $amplitude}] [lindex [measure::tone $times $trace $tone] 0]
+    }
+    set fit [measure::cubic {*}$outputs]
+    set gain [dict get $fit gain]
+
+    # Release of the clamp
+    set folder [simulate settle]
+    set table [table $folder settle.dat]
+    set times [measure::column $table time]
+    set vdd [measure::environment SIGNOFF_VDD]
+    set fall [measure::crossing $times [measure::column $table clamp_v] [expr {$vdd / 2.0}] fall]
+    set traces [lmap name {out_ip out_in out_qp out_qn} {measure::column $table $name}]
+    set clamped {}
+    foreach trace $traces {
+        lassign [measure::window $times $trace [expr {$fall / 2.0}] $fall] part_times part_values
+        lappend clamped [measure::mean $part_times $part_values]
+    }
+    set after {}
+    foreach trace $traces {
+        lassign [measure::window $times $trace $fall [lindex $times end]] after_times part_values
+        lappend after $part_values
+    }
+    lassign [measure::settled $after_times $after $band [expr {[lindex $times end] - 200e-9}]] settled finals
+
+    return [dict create \
+        transimpedance $transimpedance \
+        pole [measure::pole $low $high $tone] \
+        offset_i [measure::value $values offset_i] \
+        offset_q [measure::value $values offset_q] \
+        common_mode [measure::value $values common_mode] \
+        clamp_level [expr {[tcl::mathop::+ {*}$clamped] / 4.0}] \
+        tia_cubic [expr {[dict get $fit coefficient] / $gain ** 2}] \
+        settle_time [expr {$settled - $fall}] \
+        settle_excursion [measure::excursion $after_times $after $finals $fall] \
+        settle_band $band \
+        tia_tone_gain $gain \
+        input_re [measure::value $values re_input] \
+        input_im [measure::value $values im_input]]
+}
+
+# RF BLOCK RUNS
+
+# The mixer factor is the baseband current that the running mixer delivers
+# into held nodes per RF current, less the part that its shunt takes back
+# once the TIA's input impedance replaces the held nodes. The first harmonic
+# of the switch shares from the gate waveforms is printed beside it. It leaves
+# out the RF current lost to the RF node's own capacitance, which grows as
+# Ron rises at the slow corners.
+proc model::rf {baseband} {
+    variable available
+
+    # Compression at -30 and -15 dBm available, one switch held on
+    set folder [simulate lna]
+    set points {}
+    foreach {level amplitude} {small 0.01 large 0.05623} {
+        set table [table $folder lna_$level.dat]
+        lassign [measure::window [measure::column $table time] [measure::column $table current] 2.5e-9 4e-9] times trace
+        lappend points $amplitude [lindex [measure::tone $times $trace 5.254e9] 0]
+    }
+    set fit [measure::cubic {*}$points]
+
+    # Running mixer with its nodes held, over the last four LO periods
+    set folder [simulate mixer]
+    set values [measure::read_values [file join $folder mixer.txt]]
+    set runs [dict create]
+    foreach {case name} {1 tone 2 still 3 moved_i 4 moved_q} {
+        set table [table $folder mixer_$case.dat]
+        set times [measure::column $table time]
+        set from [expr {[lindex $times end] - 4 / 5.25e9}]
+        set currents [dict create]
+        foreach node {jip jin jqp jqn} {
+            lassign [measure::window $times [measure::column $table $node] $from [lindex $times end]] part_times part_values
+            dict set currents $node [measure::mean $part_times $part_values]
+        }
+        dict set runs $name [dict create table $table currents $currents]
+    }
+
+    # LNA current, less the LO feedthrough of the run without the tone
+    set tone [dict get $runs tone table]
+    set still [dict get $runs still table]
+    set current [measure::tone_difference [measure::column $tone time] [measure::column $tone current] \
+        [measure::column $still time] [measure::column $still current] 5.254e9]
+
+    set held [measure::held_current [dict get $runs tone currents] [dict get $runs still currents]]
+
+    set gates [dict create]
+    foreach phase {0 90 180 270} {
+        dict set gates $phase [measure::column $still g$phase]
+    }
+    set threshold [measure::mean [measure::column $still time] [measure::column $still threshold]]
+    set factors [measure::mixer_factor [measure::column $still time] $gates $threshold 5.25e9 4]
+
+    set rf_path [expr {([measure::value $values held_i_3] - [measure::value $values held_i_2]) / (2.0 * [measure::value $values step])}]
+    set shunt [measure::shunt [dict get $runs still currents] [dict get $runs moved_i currents] [dict get $runs moved_q currents] \
+        [measure::value $values step] $rf_path]
+    set share [measure::shunt_factor [list [dict get $baseband input_re] [dict get $baseband input_im]] \
+        [dict get $shunt y_ii] [dict get $shunt y_iq]]
+
+    return [dict merge [dict create \
+        lna_gm [expr {$current / $available}] \
+        lna_cubic [dict get $fit coefficient] \
+        mixer_factor [expr {$held / $current * $share}] \
+        lna_static_gm [dict get $fit gain] \
+        held_factor [expr {$held / $current}] \
+        gate_factor_i [dict get $factors factor_i] \
+        gate_factor_q [dict get $factors factor_q] \
+        shunt_share $share \
+        switch_threshold $threshold] $shunt]
+}
+
+# PARAMETER FILES AND THE MODEL
+
+proc model::write_parameters {path parameters names} {
+    set stream [open $path w]
+    foreach name $names {
+        puts $stream [format "%s %.9g" $name [dict get $parameters $name]]
+    }
+    close $stream
+    return $path
+}
+
+proc model::compile {} {
+    variable root
+    set folder [measure::environment SIGNOFF_DIR]
+    set program [file join $folder model.vvp]
+    exec iverilog -g2012 -o $program \
+        [file join $root rtl sequencer.sv] [file join $root model subvane_rx.sv] [file join $root benches model model_tb.sv] 2>@1
+    return $program
+}
+
+# Runs the model through its wake-up and records 'span' ns from 'from' ns after EN rises.
+# Returns the table with the differential outputs vi and vq added.
+proc model::run {program files tones from span name} {
+    set folder [file dirname $program]
+    set output [file join $folder $name.dat]
+    set arguments [list +out=$output +from=$from +span=$span]
+    foreach {option path} $files {
+        lappend arguments +$option=$path
+    }
+    set index 0
+    foreach {frequency amplitude} $tones {
+        lappend arguments +tone[incr index]=$frequency,$amplitude
+    }
+    if {[catch {exec vvp -n $program {*}$arguments 2>@1} message] || [regexp {FATAL|ERROR} $message]} {
+        error "the model failed: $message"
+    }
+    set table [measure::read_table $output]
+    dict set table vi [lmap p [measure::column $table out_ip] n [measure::column $table out_in] {expr {$p - $n}}]
+    dict set table vq [lmap p [measure::column $table out_qp] n [measure::column $table out_qn] {expr {$p - $n}}]
+    return $table
+}
+
+proc model::print_parameters {parameters names} {
+    foreach name $names {
+        puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    }
+}
+
+# BENCHES
+
+proc model::offset {} {
+    variable baseband_names
+    set folder [measure::environment SIGNOFF_DIR]
+    set baseband [baseband]
+    set path [write_parameters [file join $folder baseband.params] $baseband $baseband_names]
+    set program [compile]
+    set table [run $program [list baseband $path] {} 1200 200 offset]
+    set offset [measure::mean [measure::column $table time] [measure::column $table vi]]
+    print_parameters $baseband $baseband_names
+    puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
+}
+
+# Gain and IIP3 of the model against the full chain on transistors at 4 MHz.
+proc model::model {} {
+    variable baseband_names
+    variable rf_names
+    variable tone
+    variable available
+    variable chain_from
+    variable two_tone
+    set folder [measure::environment SIGNOFF_DIR]
+    set baseband [baseband]
+    set rf [rf $baseband]
+    set files [list \
+        baseband [write_parameters [file join $folder baseband.params] $baseband $baseband_names] \
+        rf [write_parameters [file join $folder rf.params] $rf $rf_names]]
+
+    # Transistors
+    set chain [measure::receive [table [simulate chain] chain.dat] $tone $available $chain_from]
+
+    # Model, one tone and then two
+    set program [compile]
+    set single [measure::receive [run $program $files [list $tone $available] 1200 1000 single] $tone $available 0]
+    set table [run $program $files [list $tone $two_tone [expr {$tone + 500e3}] $two_tone] 1200 2000 two_tones]
+    set times [measure::column $table time]
+    set iip3 [tcl::mathfunc::min \
+        [measure::iip3 $times [measure::column $table vi] $tone [expr {$tone + 500e3}] $two_tone] \
+        [measure::iip3 $times [measure::column $table vq] $tone [expr {$tone + 500e3}] $two_tone]]
+
+    # Composed response for the datasheet
+    set stream [open [file join $folder baseband.dat] w]
+    puts $stream "frequency_hz gain_db"
+    set dc [expr {[dict get $rf lna_gm] * [dict get $rf mixer_factor] * abs([dict get $baseband transimpedance])}]
+    for {set step 0} {$step <= 30} {incr step} {
+        set frequency [expr {1e5 * 10 ** ($step / 10.0)}]
+        set gain [expr {$dc / hypot(1.0, $frequency / [dict get $baseband pole])}]
+        puts $stream [format "%.6g %.6g" $frequency [expr {20.0 * log10($gain)}]]
+    }
+    close $stream
+
+    print_parameters $baseband [concat $baseband_names tia_tone_gain input_re input_im]
+    print_parameters $rf [concat $rf_names lna_static_gm held_factor gate_factor_i gate_factor_q shunt_share y_ii y_qi y_iq y_qq switch_threshold]
+    puts [format "transistor_gain_db = %.6g" [dict get $chain gain_db]]
+    puts [format "transistor_gain_i_db = %.6g" [dict get $chain gain_i_db]]
+    puts [format "transistor_gain_q_db = %.6g" [dict get $chain gain_q_db]]
+    puts [format "model_gain_db = %.6g" [dict get $single gain_db]]
+    puts [format "gain_error_db = %.6g" [measure::gain_error [dict get $single gain_db] [dict get $chain gain_db]]]
+    puts [format "iip3_dbm = %.6g" $iip3]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {model offset}} {
+        puts stderr "usage: tclsh scripts/model.tcl model|offset"
+        exit 2
+    }
+    if {[catch {model::[lindex $::argv 0]} message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}

@@ -17,6 +17,8 @@ RF_IN --pad--/\/\--[Cdc]--+--[M1 cascode]--+----------------+
   bias (beta multiplier) --> LNA, TIA I, TIA Q      clamp (rhigh divider) --> VCM, output short
 ```
 
+The datasheet, with pins, operating conditions, the wake-up sequence, results over the corners and plots, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit b5aed24, in a fresh clone with an empty HOME on 2026-12-20. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, and the wakeup and powerdown benches co-simulated the sequencer. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
@@ -64,6 +66,10 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
 | `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt` |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
+| `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make model-params` | runs the model_offset bench at the five corners and rewrites the baseband parameter files in `tests/cases/` that the sequencer's testbench reads |
+| `make datasheet RUN=build/signoff/subvane COMMIT=... DATE=...` | writes the datasheet's results table and plots from one signoff run folder, and renders the layout of rx_core |
 
 The project needs `signoff`, the sign-off command installed on this machine kind, beside ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and Debian's tcllib for the tone fit. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make test` prints. `.ci/run` installs what it needs and calls `make test`, and fails if any configuration fails.
 
@@ -75,13 +81,15 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 |---|---|
 | `spice/` | one subcircuit per block, and the top levels `subvane_rx` and `subvane` |
 | `rtl/` | the wake-up sequencer |
+| `model/` | `subvane_rx.sv`, the real-number model of the receiver |
+| `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
 | `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the configuration that extracts it |
 | `benches/` | the sign-off benches, plain ngspice decks, and `block/` with the block testbenches |
-| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, and `merge_fingers.tcl`, which merges the extracted fingers |
+| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, and the datasheet's generators |
 | `tests/` | tcltest cases for the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the crossed-corner and long wake-up configurations and their records |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, the design review table and the design notes |
 
 ## Run times
 
