@@ -148,6 +148,12 @@ period (20 ns).
 EN falling resets the sequencer without waiting for a clock edge, so the
 receiver returns to power-down at once.
 
+Note that the wakeup testbench starts deeper than a receiver that has been
+in power-down for a long time. Its operating point has CLAMP low, and the
+40 ns reset pulse leaves the outputs near 45 mV instead of at VCM when
+CLAMP falls (see the wake-up plot), so its wake-up figure is conservative.
+The real-number model settles from the clamped level, and sooner.
+
 How the figures were taken
 --------------------------
 
@@ -158,8 +164,9 @@ what was simulated:
 - rx_core (the mixer switches, both TIA input pairs and their feedback) is
   simulated as extracted from its layout in every testbench that holds it.
   The other analog blocks are schematics with estimated wire loads.
-- The wakeup and powerdown testbenches co-simulate the sequencer through
-  d_cosim.
+- The wakeup testbench co-simulates the sequencer through d_cosim. The
+  powerdown testbench simulates the sequencer as the PDK's standard cells,
+  from the netlist of its OpenROAD flow, so that their leakage counts.
 - The LO pin load comes from a testbench of the LO buffer alone, on the
   schematic.
 - Mismatch rows take 30 fixed-seed samples at each corner.
@@ -175,6 +182,10 @@ Note that the row titles are the about lines of the sign-off configuration,
 which keep the specification's wording. The S11 row is worded for the
 schematic, but its testbench simulates the extracted core behind the LNA like
 every other testbench that holds it.
+
+The results below were read from the run folder of one ``.ci/run`` in a
+fresh clone of commit 23d3684, which ran every configuration whole and
+ended SIGNOFF PASS for both.
 
 .. include:: results.rst
 

@@ -21,7 +21,7 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit b5aed24, in a fresh clone with an empty HOME on 2026-12-20. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, and the wakeup and powerdown benches co-simulated the sequencer. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 23d3684, in a fresh clone with an empty HOME on 2026-12-20. Both configurations ended SIGNOFF PASS, and all four planted faults were caught. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -36,16 +36,21 @@ All figures below come from one run of `.ci/run` (`make test`, every configurati
 | Wake-up from EN, outputs within 5 mV | at most 2 us | 0.847 us | ss_hot | met |
 | READY after the outputs settle (project row) | at least 0 ns | 154.8 ns | ss_hot | met |
 | Supply power, LO running | at most 21 mW | 16.56 mW | tt | met |
-| Power-down current | at most 10 uA | 3.92 uA | ff_hot | met |
+| Power-down current, sequencer as standard cells | at most 10 uA | 4.75 uA | ff_hot | met |
 | TIA differential phase margin | at least 45 deg | 65.9 deg | ff_hot | met |
 | TIA common-mode phase margin | at least 45 deg | 91.3 deg | ff_cold | met |
 | Bias start-up | at most 500 ns | 112 ns | ss_cold | met |
 | TIA start from both rails (project row) | at most 1000 ns | 353 ns | ss_cold | met |
 | LO pin load (project row) | at most 200 fF | 195.0 fF | ff_cold | met |
 | S11 over 5.15 to 5.35 GHz (stretch) | at most -10 dB | -13.44 dB | ff_cold | met |
-| IIP3 from the model (stretch) | at least -15 dBm | none | | no model yet |
-| Model gain against the transistors | at most 1 dB | none | | pending |
-| Sequencer bench, reset test, slack and routing | | none | | pending |
+| IIP3 from the model (stretch) | at least -15 dBm | -8.54 dBm | ss_hot | met |
+| Model gain against the transistors | at most 1 dB | 0.082 dB | tt | met |
+| Model I output offset (project row) | within 12 mV | 0 mV | every corner | met |
+| Sequencer testbench, failed checks | 0 | 0 | Icarus | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
+| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 15.03 ns | slow Liberty | met |
+| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.151 ns | fast Liberty | met |
+| Sequencer routing violations | 0 | 0 | | met |
 
 signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner, and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.061% of each other at worst (the rows allow 2%). The mixer nodes differ by 8.5 fF of wiring on 15.4 pF each.
 
@@ -60,7 +65,7 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | Command | What it does |
 |---|---|
 | `make` | compiles the sequencer and runs the receive bench at tt (`CORNER=ss_cold` for another corner) |
-| `make test` | builds the sequencer and the drawn core, runs the unit tests of the project's scripts, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds the sequencer, the drawn core and the sequencer's flow, runs the unit tests of the project's scripts, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws rx_core with Magic into `build/gds/rx_core.gds` and writes its extracted netlist with the parallel fingers merged |
 | `make BENCH` | runs one bench at one corner (`make iq CORNER=ff_hot`) |
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
@@ -93,22 +98,24 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 
 ## Run times
 
-Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck to the end of its log.
+Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck or command to the end of its log.
 
 | Bench | One run | Runs in CI |
 |---|---|---|
-| receive | 1092 s at tt (1035 to 1312 s over the corners) | 5 |
-| wakeup | 3425 s at tt (2636 to 4176 s over the corners) | 5 |
-| iq | 6 to 15 s a sample | 150 |
-| offset | 1 to 5 s a sample (1 to 8 s on the rx_core configuration) | 150 and 150 |
-| startup | 70 s at tt (66 to 74 s) | 5 |
-| tia_loop | 12 s at tt (12 to 26 s) | 5, and 5 more for the Miller fault |
-| powerdown | 28 s at ff_hot | 1 |
-| lo_buffer_pulse | 17 s at ff_cold | 1 |
-| lna_noise | 2 to 5 s | 5 |
-| s11 | 1 to 3 s | 5 |
-| core_caps (rx_core) | 1 s | 5 |
+| wakeup | 1998 s at tt (1467 to 2435 s over the corners) | 5 |
+| receive | 492 s at tt (436 to 603 s) | 5 |
+| model | 462 s at tt (427 to 539 s), of which the full-chain transient about 370 to 395 s | 5 |
+| powerdown | 169 s at ff_hot | 1 |
+| startup | 52 s at tt (36 to 52 s) | 5 |
+| tia_loop | 7 s at tt (7 to 17 s) | 5, and 5 more for the Miller fault |
+| lo_buffer_pulse | 10 s at ff_cold | 1 |
+| model_offset | 6 to 9 s | 5, and 5 more for the TIA-load fault |
+| iq | 3 to 7 s a sample | 150 |
+| offset | 1 to 3 s a sample (1 to 4 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault |
+| lna_noise, s11 | 0 to 2 s | 5 each |
+| sequencer, flow | 1 s or less | 1 each, and 1 more sequencer run for the READY fault |
+| `make flow` (ahead of signoff) | 55 s | 1 |
 
-The whole CI run took 93 minutes of wall-clock time and 419 CPU minutes: signoff/rx_core.toml 5 minutes, with DRC, LVS and its 150 offset runs, and signoff/subvane.toml 88 minutes. The five wakeup runs started only after the receive runs and most of the short ones, and ran for the last 75 minutes. That misses the run-time budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run, by 229 CPU minutes and 63 minutes, and every wakeup run and two receive runs are over 20 minutes. On a machine twice as slow it would not finish within the 120 minutes that CI allows. This machine runs a receive deck at about 3 CPU seconds per nanosecond of running LO, where the budget took 1 s, measured on a faster machine, and the design has grown since the first cut: the drawn core brings its wiring capacitance, the bias its cascodes and the LO buffers their finger groups. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run here. The CI run on b5aed24 had 60 and 150 for receive and wakeup, which were raised after it to 70 and 210.
+The whole CI run took 55 minutes of wall-clock time and 286 CPU minutes: signoff/rx_core.toml about 3 minutes, with DRC, LVS and its 150 offset runs, signoff/subvane.toml 52 minutes (48 minutes for its rows, 3.5 minutes for the four faults), and the flow about 1 minute. The machine ran this CI run about twice as fast as the one on b5aed24, which took 93 minutes and 419 CPU minutes for less work. The run still misses the run-time budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run: by 96 CPU minutes and 25 minutes, and every wakeup run is over 20 minutes. The model bench adds 39 CPU minutes, of which the full-chain transient is 32, and runs while the wakeup runs hold five cores, so it adds little wall-clock time. By the ratio of the two runs, a machine as slow as the one that ran b5aed24 would take about 100 minutes, an estimate that was not run. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run on the slower machine, or on this one where it was not run there.
 
 A 5 us wake-up record (`make wakeup-long`) was last run at commit 3e7a14c, before the core was drawn, and took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch. It has not been run on this design.
