@@ -61,7 +61,8 @@ do not exist yet are on ``signoff/pending``.
      - high
      - The model-moving fault is one first-stage load of tia_amp at twice
        its partner's width, caught by offset_i.
-     - The ``[[fault]]`` entry, pending with its part.
+     - The fault entries tia_load_offset (offset_i) and tia_load_model
+       (model_offset), both caught in the CI run of commit 23d3684.
    * - DR7
      - With the LO running the switches put a 1 to 2 kohm shunt across each
        TIA input, which triples the TIA's offset and noise gain.
@@ -104,7 +105,9 @@ do not exist yet are on ``signoff/pending``.
      - high
      - ``model.gain_error_db`` is the absolute difference, tested with the
        model above and below the transistors.
-     - Pending with the model bench.
+     - The model bench's gain_error_db, with the model-above and
+       model-below cases in tests/model.test, and model_agreement at every
+       corner in the CI run of commit 23d3684.
    * - DR10
      - A probe at the TIA outputs leaves the common-mode loop inside tia_amp
        closed, so the common-mode margin has no crossing.
@@ -140,4 +143,5 @@ do not exist yet are on ``signoff/pending``.
      - The first-stage load fault moved no checked figure of the model.
      - medium
      - A model_offset bench and a second fault entry on its row.
-     - Pending with the model.
+     - model_offset at every corner and the fault tia_load_model, in the CI
+       run of commit 23d3684.
