@@ -286,16 +286,21 @@ Open points from the block runs
 
 - The model's settling after CLAMP falls comes from a TIA block run with the
   LO stopped that starts from the clamped outputs (58 to 121 ns over the
-  corners). The wakeup bench settles about 310 ns after CLAMP falls at
+  corners). The wakeup bench settles about 330 ns after CLAMP falls at
   ss_hot, partly because its outputs start far below VCM: the co-simulated
   sequencer's outputs are all low at the operating point, so CLAMP is low
-  there, and the 40 ns reset pulse leaves the outputs at 44 to 47 mV at tt when
+  there, and the 40 ns reset pulse leaves the outputs at 44 to 49 mV at tt when
   CLAMP falls, against about 0.3 V final. The transistor figure is therefore
-  the conservative one, and the model's wake-up is optimistic.
+  the conservative one, and the model's wake-up is optimistic. Runs: the
+  model_offset bench through ``make model-params`` on commit ebb9755 for the
+  settling times, the wakeup bench at ss_hot in the CI run of commit 23d3684
+  for the 330 ns (0.847 us less its 154.8 ns READY margin, less the 365 ns
+  from EN to CLAMP falling), and its run at tt there for the output levels.
 - With the sequencer as the kit's cells, the powerdown bench adds about
   0.83 uA at ff_hot (4.75 uA against 3.92 uA with the co-simulated
   sequencer), against the 0.2 uA first budgeted for the cells. The total is
-  still under half of its row.
+  still under half of its row. Runs: the powerdown bench at ff_hot in the CI
+  runs of commits 23d3684 (cells) and b5aed24 (d_cosim).
 
 - On the extracted core the switch gate stays above VCM + VT + 0.1 V for
   26.5 ps of each period at ss_cold, against the 30 ps first budgeted (47.6
