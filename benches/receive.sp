@@ -11,7 +11,7 @@ Subvane receive: RF tone 4 MHz above a running LO, whole receiver on transistors
 .param flo=5.25e9 period={1/flo} edge=20p
 .param frf={flo+4e6}
 .param emf={sqrt(8*50*100e-9)}    ; -40 dBm available from 50 ohm
-.param tstop=350n
+.param tstop=240n
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
@@ -54,6 +54,7 @@ XREP rep_g rep_g rep_s 0 sg13_lv_nmos w=50u l=0.18u ng=16
 VMARGIN gate_on rep_g 0.1
 
 .save v(vdd) v(xrx.vcm) v(oip) v(oin) v(oqp) v(oqn) v(xrx.g0) v(xrx.g90) v(xrx.g180) v(xrx.g270) v(gate_on) i(VDD) i(VDDLO)
++ v(lo0) v(lo90) v(lo180) v(lo270) v(lob0) v(lob90) v(lob180) v(lob270)
 .tran 5p {tstop} 0 5p
 
 .control
@@ -61,28 +62,32 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* POWER, LAST 250 NS
+* POWER, LAST 140 NS
+* The LO drive is what the four 50 ohm sources deliver into the pins.
 let pdd = -i(VDD)*v(vdd)
 let pddlo = -i(VDDLO)*v(vdd)
-meas tran pcore avg pdd from=100n to=350n
-meas tran plo avg pddlo from=100n to=350n
+let pdrive = (v(lob0)*(v(lo0)-v(lob0))+v(lob90)*(v(lo90)-v(lob90))+v(lob180)*(v(lo180)-v(lob180))+v(lob270)*(v(lo270)-v(lob270)))/50
+meas tran pcore avg pdd from=100n to=240n
+meas tran plo avg pddlo from=100n to=240n
+meas tran pin avg pdrive from=100n to=240n
 let power_mw = (pcore+plo)*1e3
 let lo_mw = plo*1e3
-print power_mw lo_mw
+let lo_drive_mw = pin*1e3
+print power_mw lo_mw lo_drive_mw
 
 * SWITCH GATES, LAST 20 LO PERIODS
-meas tran peak0   max v(xrx.g0)   from=346.19n to=350n
-meas tran peak90  max v(xrx.g90)  from=346.19n to=350n
-meas tran peak180 max v(xrx.g180) from=346.19n to=350n
-meas tran peak270 max v(xrx.g270) from=346.19n to=350n
+meas tran peak0   max v(xrx.g0)   from=236.19n to=240n
+meas tran peak90  max v(xrx.g90)  from=236.19n to=240n
+meas tran peak180 max v(xrx.g180) from=236.19n to=240n
+meas tran peak270 max v(xrx.g270) from=236.19n to=240n
 let on0   = v(xrx.g0) gt v(gate_on)
 let on90  = v(xrx.g90) gt v(gate_on)
 let on180 = v(xrx.g180) gt v(gate_on)
 let on270 = v(xrx.g270) gt v(gate_on)
-meas tran above0   integ on0   from=346.19n to=350n
-meas tran above90  integ on90  from=346.19n to=350n
-meas tran above180 integ on180 from=346.19n to=350n
-meas tran above270 integ on270 from=346.19n to=350n
+meas tran above0   integ on0   from=236.19n to=240n
+meas tran above90  integ on90  from=236.19n to=240n
+meas tran above180 integ on180 from=236.19n to=240n
+meas tran above270 integ on270 from=236.19n to=240n
 * lower of two values is (a + b - |a - b|) / 2
 let peak_i = (peak0 + peak180 - abs(peak0 - peak180))/2
 let peak_q = (peak90 + peak270 - abs(peak90 - peak270))/2
@@ -91,7 +96,7 @@ let above_i = (above0 + above180 - abs(above0 - above180))/2
 let above_q = (above90 + above270 - abs(above90 - above270))/2
 let gate_on_ps = (above_i + above_q - abs(above_i - above_q))/2/20*1e12
 let vt = v(gate_on) - 0.1 - v(xrx.vcm)
-meas tran vt_switch_v avg vt from=100n to=350n
+meas tran vt_switch_v avg vt from=100n to=240n
 print gate_peak_v gate_on_ps
 
 * OUTPUT TONES FOR THE POST

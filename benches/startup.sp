@@ -35,7 +35,7 @@ XWOIN OIN 0 cparasitic c=30f
 XWOQP OQP 0 cparasitic c=30f
 XWOQN OQN 0 cparasitic c=30f
 XBIAS EN LNA_BIAS TIA_I_BIAS TIA_Q_BIAS VDD 0 bias
-XCLAMP CLAMP OIP OIN OQP OQN VCM VDD 0 clamp
+XCLAMP CLAMP EN OIP OIN OQP OQN VCM VDD 0 clamp
 RLI OIP OIN 10k
 RLQ OQP OQN 10k
 CLIP OIP 0 2p

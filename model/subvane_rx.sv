@@ -48,13 +48,13 @@ module subvane_rx #(
   real offset_i, offset_q;  // V, differential
   real common_mode;         // V
   real clamp_level;         // V
-  real tia_cubic;           // 1/V^2 of differential output
   real settle_time;         // s after CLAMP falls
   real settle_excursion;    // V, common to the four outputs
   real settle_band;         // V
   real lna_gm;              // A per V of available source voltage
   real lna_cubic;           // 1/V^2 of available source voltage
   real mixer_factor;        // differential baseband current per RF current, less the harmonic shunt
+  real tia_cubic;           // 1/V^2 of differential output, with the running mixer's shunt
   bit  rf_path;
 
   real decay, settle_tau;
@@ -67,7 +67,6 @@ module subvane_rx #(
     offset_q         = parameter_value("offset_q");
     common_mode      = parameter_value("common_mode");
     clamp_level      = parameter_value("clamp_level");
-    tia_cubic        = parameter_value("tia_cubic");
     settle_time      = parameter_value("settle_time");
     settle_excursion = parameter_value("settle_excursion");
     settle_band      = parameter_value("settle_band");
@@ -78,6 +77,9 @@ module subvane_rx #(
       lna_gm       = parameter_value("lna_gm");
       lna_cubic    = parameter_value("lna_cubic");
       mixer_factor = parameter_value("mixer_factor");
+      tia_cubic    = parameter_value("tia_cubic");
+    end else begin
+      tia_cubic    = 0.0;
     end
 
     decay = $exp(-2.0 * 3.141592653589793 * pole * STEP * 1e-9);

@@ -3,8 +3,8 @@
 
 module sequencer #(
     parameter int LNA_COUNT   = 8,
-    parameter int CLAMP_COUNT = 16,
-    parameter int READY_COUNT = 40
+    parameter int CLAMP_COUNT = 10,
+    parameter int READY_COUNT = 24
 ) (
     input  logic CLK,
     input  logic EN,

@@ -413,7 +413,7 @@ proc measure::post {bench} {
     set folder [environment SIGNOFF_DIR]
     switch -- $bench {
         receive {
-            set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] 100e-9]
+            set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] 140e-9]
             print $figures {gain_db gain_i_db gain_q_db quadrature_deg}
         }
         lna_noise {
@@ -741,6 +741,18 @@ proc measure::shunt {baseline moved_i moved_q step rf_path} {
         }
     }
     return $figures
+}
+
+# Differential resistor that draws the mixer's own pair admittance y (the
+# difference of the two node currents per volt of difference), 2 / y.
+proc measure::shunt_ohms {admittance} {
+    if {![is_number $admittance]} {
+        error "the shunt resistor needs a number, not '$admittance'"
+    }
+    if {$admittance <= 0} {
+        error "the mixer's pair admittance is $admittance S, so no resistor stands in for it"
+    }
+    return [expr {2.0 / $admittance}]
 }
 
 # Share of the mixer's baseband current that reaches a TIA of differential

@@ -13,20 +13,25 @@ namespace eval model {
     variable chain_from 140e-9
     variable two_tone [expr {sqrt(8.0 * 50 * 1e-6) / 2.0}]
 
-    variable baseband_names {transimpedance pole offset_i offset_q common_mode clamp_level tia_cubic settle_time settle_excursion settle_band}
-    variable rf_names {lna_gm lna_cubic mixer_factor}
+    variable baseband_names {transimpedance pole offset_i offset_q common_mode clamp_level settle_time settle_excursion settle_band}
+    variable rf_names {lna_gm lna_cubic mixer_factor tia_cubic}
 }
 
 # SIMULATION
 
-# Copies a block deck into the run folder behind the corner's header and netlist.
-proc model::compose {name} {
+# Copies a block deck into the run folder behind the corner's header and netlist,
+# with any parameters that the deck takes from elsewhere.
+proc model::compose {name {parameters {}} {subfolder ""}} {
     variable decks
-    set folder [measure::environment SIGNOFF_DIR]
+    set folder [file join [measure::environment SIGNOFF_DIR] $subfolder]
+    file mkdir $folder
     set lines [split [measure::read_text [file join $decks $name.sp] deck] \n]
     set composed [list [lindex $lines 0] \
         ".include \"[measure::environment SIGNOFF_HEADER]\"" \
         ".include \"[measure::environment SIGNOFF_NETLIST]\""]
+    dict for {parameter value} $parameters {
+        lappend composed ".param $parameter=$value"
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file normalize [file join $decks $path]]"
@@ -41,8 +46,8 @@ proc model::compose {name} {
 }
 
 # Runs one block deck and fails on any error that ngspice reports.
-proc model::simulate {name} {
-    set deck [compose $name]
+proc model::simulate {name {parameters {}} {subfolder ""}} {
+    set deck [compose $name $parameters $subfolder]
     set folder [file dirname $deck]
     set log [file join $folder $name.log]
     set started [clock milliseconds]
@@ -55,7 +60,7 @@ proc model::simulate {name} {
     if {$failed || [llength $errors] > 0} {
         error "ngspice failed on $name.sp: [join [lrange $errors 0 2] {; }] (see $log)"
     }
-    puts [format "%s_seconds = %.1f" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "%s_seconds = %.1f" [join [concat $name $subfolder] _] [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $folder
 }
 
@@ -63,19 +68,27 @@ proc model::table {folder file} {
     measure::read_table [file join $folder $file]
 }
 
+# A count parameter of the sequencer, so that the block runs release the
+# clamp when the logic does.
+proc model::sequencer_count {name {path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root rtl sequencer.sv]
+    }
+    set text [measure::read_text $path "sequencer RTL"]
+    set pattern [format {^\s*parameter\s+int\s+%s\s*=\s*(\d+)\s*,?\s*$} $name]
+    if {![regexp -line $pattern $text -> count]} {
+        error "$path sets no whole count $name"
+    }
+    return $count
+}
+
 # BASEBAND BLOCK RUNS
 
-proc model::baseband {} {
-    variable band
+# Third-order coefficient of the TIA's differential output at the tone, from
+# the two compression runs of a tia deck.
+proc model::tia_cubic {folder} {
     variable tone
-    set folder [simulate tia]
-    set values [measure::read_values [file join $folder tia.txt]]
-    set low [list [measure::value $values re_low] [measure::value $values im_low]]
-    set high [list [measure::value $values re_tone] [measure::value $values im_tone]]
-    set magnitude [expr {hypot([lindex $low 0], [lindex $low 1])}]
-    set transimpedance [expr {[lindex $low 0] < 0 ? -$magnitude : $magnitude}]
-
-    # Compression of the differential output at the tone
     set outputs {}
     foreach amplitude {20 100} {
         set table [table $folder tia_${amplitude}u.dat]
@@ -83,10 +96,27 @@ proc model::baseband {} {
         lappend outputs [expr {2e-6 * $amplitude}] [lindex [measure::tone $times $trace $tone] 0]
     }
     set fit [measure::cubic {*}$outputs]
-    set gain [dict get $fit gain]
+    return [dict create cubic [expr {[dict get $fit coefficient] / [dict get $fit gain] ** 2}] gain [dict get $fit gain]]
+}
 
-    # Release of the clamp
-    set folder [simulate settle]
+proc model::baseband {} {
+    variable band
+    variable tone
+    set folder [simulate tia [dict create shunt 0]]
+    set values [measure::read_values [file join $folder tia.txt]]
+    set low [list [measure::value $values re_low] [measure::value $values im_low]]
+    set high [list [measure::value $values re_tone] [measure::value $values im_tone]]
+    set magnitude [expr {hypot([lindex $low 0], [lindex $low 1])}]
+    set transimpedance [expr {[lindex $low 0] < 0 ? -$magnitude : $magnitude}]
+
+    # Compression with every switch off, printed beside the one with the
+    # mixer's shunt
+    set compression [tia_cubic $folder]
+
+    # Release of the clamp, from the deepest power-down state through the
+    # precharge. The clamped level is the one that the outputs reach just
+    # before release.
+    set folder [simulate settle [dict create clamp_count [sequencer_count CLAMP_COUNT]]]
     set table [table $folder settle.dat]
     set times [measure::column $table time]
     set vdd [measure::environment SIGNOFF_VDD]
@@ -94,7 +124,7 @@ proc model::baseband {} {
     set traces [lmap name {out_ip out_in out_qp out_qn} {measure::column $table $name}]
     set clamped {}
     foreach trace $traces {
-        lassign [measure::window $times $trace [expr {$fall / 2.0}] $fall] part_times part_values
+        lassign [measure::window $times $trace [expr {$fall - 10e-9}] $fall] part_times part_values
         lappend clamped [measure::mean $part_times $part_values]
     }
     set after {}
@@ -111,11 +141,11 @@ proc model::baseband {} {
         offset_q [measure::value $values offset_q] \
         common_mode [measure::value $values common_mode] \
         clamp_level [expr {[tcl::mathop::+ {*}$clamped] / 4.0}] \
-        tia_cubic [expr {[dict get $fit coefficient] / $gain ** 2}] \
+        tia_cubic_open [dict get $compression cubic] \
         settle_time [expr {$settled - $fall}] \
         settle_excursion [measure::excursion $after_times $after $finals $fall] \
         settle_band $band \
-        tia_tone_gain $gain \
+        tia_tone_gain [dict get $compression gain] \
         input_re [measure::value $values re_input] \
         input_im [measure::value $values im_input]]
 }
@@ -263,9 +293,24 @@ proc model::model {} {
     set folder [measure::environment SIGNOFF_DIR]
     set baseband [baseband]
     set rf [rf $baseband]
+
+    # TIA compression with the running mixer's shunt across each input pair
+    set shunt [measure::shunt_ohms [dict get $rf y_ii]]
+    dict set rf shunt_ohms $shunt
+    set shunted [simulate tia [dict create shunt $shunt] shunted]
+    set built [measure::value [measure::read_values [file join $shunted shunt.txt]] shunt_ohms]
+    if {abs($built / $shunt - 1.0) > 0.01} {
+        error [format "the shunt stand-in is %.1f ohm, not the %.1f ohm that the mixer draws" $built $shunt]
+    }
+    dict set rf tia_cubic [dict get [tia_cubic $shunted] cubic]
+
     set files [list \
         baseband [write_parameters [file join $folder baseband.params] $baseband $baseband_names] \
         rf [write_parameters [file join $folder rf.params] $rf $rf_names]]
+    set open_rf $rf
+    dict set open_rf tia_cubic [dict get $baseband tia_cubic_open]
+    set open_files [list baseband [dict get $files baseband] \
+        rf [write_parameters [file join $folder rf_open.params] $open_rf $rf_names]]
 
     # Transistors
     set chain [measure::receive [table [simulate chain] chain.dat] $tone $available $chain_from]
@@ -273,11 +318,14 @@ proc model::model {} {
     # Model, one tone and then two
     set program [compile]
     set single [measure::receive [run $program $files [list $tone $available] 1200 1000 single] $tone $available 0]
-    set table [run $program $files [list $tone $two_tone [expr {$tone + 500e3}] $two_tone] 1200 2000 two_tones]
-    set times [measure::column $table time]
-    set iip3 [tcl::mathfunc::min \
-        [measure::iip3 $times [measure::column $table vi] $tone [expr {$tone + 500e3}] $two_tone] \
-        [measure::iip3 $times [measure::column $table vq] $tone [expr {$tone + 500e3}] $two_tone]]
+    set iip3 {}
+    foreach case [list $files $open_files] name {two_tones two_tones_open} {
+        set table [run $program $case [list $tone $two_tone [expr {$tone + 500e3}] $two_tone] 1200 2000 $name]
+        set times [measure::column $table time]
+        lappend iip3 [tcl::mathfunc::min \
+            [measure::iip3 $times [measure::column $table vi] $tone [expr {$tone + 500e3}] $two_tone] \
+            [measure::iip3 $times [measure::column $table vq] $tone [expr {$tone + 500e3}] $two_tone]]
+    }
 
     # Composed response for the datasheet
     set stream [open [file join $folder baseband.dat] w]
@@ -290,14 +338,15 @@ proc model::model {} {
     }
     close $stream
 
-    print_parameters $baseband [concat $baseband_names tia_tone_gain input_re input_im]
-    print_parameters $rf [concat $rf_names lna_static_gm held_factor gate_factor_i gate_factor_q shunt_share y_ii y_qi y_iq y_qq switch_threshold]
+    print_parameters $baseband [concat $baseband_names tia_cubic_open tia_tone_gain input_re input_im]
+    print_parameters $rf [concat $rf_names shunt_ohms lna_static_gm held_factor gate_factor_i gate_factor_q shunt_share y_ii y_qi y_iq y_qq switch_threshold]
     puts [format "transistor_gain_db = %.6g" [dict get $chain gain_db]]
     puts [format "transistor_gain_i_db = %.6g" [dict get $chain gain_i_db]]
     puts [format "transistor_gain_q_db = %.6g" [dict get $chain gain_q_db]]
     puts [format "model_gain_db = %.6g" [dict get $single gain_db]]
     puts [format "gain_error_db = %.6g" [measure::gain_error [dict get $single gain_db] [dict get $chain gain_db]]]
-    puts [format "iip3_dbm = %.6g" $iip3]
+    puts [format "iip3_dbm = %.6g" [lindex $iip3 0]]
+    puts [format "iip3_open_dbm = %.6g" [lindex $iip3 1]]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {

@@ -34,6 +34,6 @@ XWOQN OUT_QN VSS cparasitic c=30f
 
 * BIAS AND CLAMP
 XBIAS BIAS_EN IREF_LNA IREF_TIA_I IREF_TIA_Q VDD VSS bias
-XCLAMP CLAMP OUT_IP OUT_IN OUT_QP OUT_QN VCM VDD VSS clamp
+XCLAMP CLAMP BIAS_EN OUT_IP OUT_IN OUT_QP OUT_QN VCM VDD VSS clamp
 
 .ends subvane_rx

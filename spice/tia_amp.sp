@@ -17,8 +17,8 @@ XCC1N DN NCM cap_cmim w=8u l=8u
 * SECOND STAGE
 XMN2P OUTP DP FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8    ; 3x first-stage load
 XMN2N OUTN DN FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8
-XMP2P OUTP CMG VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6    ; 5.4x CMFB diode
-XMP2N OUTN CMG VDD VDD sg13_lv_pmos w=27u l=0.3u ng=6
+XMP2P OUTP CMG VDD VDD sg13_lv_pmos w=25.8u l=0.3u ng=6    ; 5.16x CMFB diode, centres the output common mode
+XMP2N OUTN CMG VDD VDD sg13_lv_pmos w=25.8u l=0.3u ng=6
 
 * MILLER COMPENSATION
 XCMP OUTP ZP cap_cmim w=36.5u l=36.5u    ; 2 pF
@@ -48,6 +48,12 @@ XMOB IREF EN  VDD VDD sg13_lv_pmos w=2u l=0.13u    ; bias line to VDD
 XMOC CMO  EN  VDD VDD sg13_lv_pmos w=2u l=0.13u    ; load gates to VDD
 XMO1 NCM  ENB VSS VSS sg13_lv_nmos w=1u l=0.13u    ; first-stage loads off
 XMOA NA   ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* The first-stage nodes are held low while the TIA is off. Left floating,
+* they relax through the 50 kohm CMFB resistors and drag the precharged
+* outputs through the Miller capacitors for hundreds of nanoseconds.
+XMHP DP   ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMHN DN   ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * The second stage leaks about 0.5 uA per side at ff_hot with its gates at VSS,
 * which would pull the clamped outputs and the divider far below VCM. The

@@ -45,6 +45,25 @@ proc gates {width {order {0 90 180 270}}} {
     return [list $times $gates]
 }
 
+# SEQUENCER COUNTS
+
+test sequencer-count-known {each count is read under its own name} -body {
+    set file [file join $cases sequencer_counts.sv]
+    list [model::sequencer_count CLAMP_COUNT $file] [model::sequencer_count READY_COUNT $file] [model::sequencer_count LNA_COUNT $file]
+} -result {11 23 8}
+
+test sequencer-count-missing {a count that the RTL does not set fails} -body {
+    model::sequencer_count SETTLE_COUNT [file join $cases sequencer_counts.sv]
+} -returnCodes error -match glob -result {*sets no whole count SETTLE_COUNT*}
+
+test sequencer-count-garbled {a count that is not a whole number fails} -body {
+    model::sequencer_count CLAMP_COUNT [file join $cases sequencer_counts_garbled.sv]
+} -returnCodes error -match glob -result {*sets no whole count CLAMP_COUNT*}
+
+test sequencer-count-no-file {a missing RTL file fails} -body {
+    model::sequencer_count CLAMP_COUNT [file join $cases no_such.sv]
+} -returnCodes error -match glob -result {*no sequencer RTL*}
+
 # POLE
 
 test pole-known {a single pole at 10 MHz is found from its response at 4 MHz} -body {
@@ -224,6 +243,21 @@ test shunt-garbled {a current that is not a number fails} -body {
     measure::shunt [held 0 0 0 0] [held 0 x 0 0] [held 0 0 0 0] 0.01 0
 } -returnCodes error -match glob -result {*current jin in every run}
 
+test shunt-ohms-known {a 1.6 kohm resistor across the pair draws 1.25 mS of pair admittance} -body {
+    # 10 mV on each node, 20 mV across: 12.5 uA through the resistor, drawn
+    # out of one node and into the other
+    set shunt [measure::shunt [held 0 0 0 0] [held 12.5e-6 -12.5e-6 0 0] [held 0 0 0 0] 0.01 0]
+    list [format %.6g [dict get $shunt y_ii]] [format %.6g [measure::shunt_ohms [dict get $shunt y_ii]]]
+} -result {0.00125 1600}
+
+test shunt-ohms-negative {a pair admittance that gives current back has no resistor} -body {
+    measure::shunt_ohms -1e-3
+} -returnCodes error -match glob -result {*no resistor stands in*}
+
+test shunt-ohms-garbled {an admittance that is not a number fails} -body {
+    measure::shunt_ohms 1e-3x
+} -returnCodes error -match glob -result {*not '1e-3x'}
+
 test held-current {I and Q pair currents in quadrature give the baseband amplitude} -body {
     set still [held 1e-6 2e-6 3e-6 4e-6]
     # I pair 30 uA apart and Q pair -40 uA apart, beyond the still run
@@ -291,7 +325,7 @@ test model-settle {the outputs enter the 5 mV band 300 ns after CLAMP falls} -bo
 test model-iip3 {the LNA cubic alone puts IIP3 where 3/4 c A^2 equals one, seen through the pole} -body {
     set cubic_only [file join $scratch cubic.params]
     set stream [open $cubic_only w]
-    puts $stream "lna_gm 0.04\nlna_cubic 20\nmixer_factor 0.45"
+    puts $stream "lna_gm 0.04\nlna_cubic 20\nmixer_factor 0.45\ntia_cubic 0"
     close $stream
     set tone [expr {sqrt(8 * 50 * 1e-6) / 2}]
     set table [model::run $program [list baseband $baseband rf $cubic_only] [list 4e6 $tone 4.5e6 $tone] 1200 2000 iip3]
@@ -299,6 +333,23 @@ test model-iip3 {the LNA cubic alone puts IIP3 where 3/4 c A^2 equals one, seen 
     # The lower IM3 product at 3.5 MHz loses less to the 10 MHz pole than its tone at 4 MHz.
     set pole_shift [expr {10 * log10(hypot(1, 0.35) / hypot(1, 0.4))}]
     near $iip3 [expr {[measure::available_dbm [expr {sqrt(4.0 / (3 * 20))}]] + $pole_shift}] 0.02
+} -result 1
+
+test model-iip3-tia {the TIA cubic alone sets IIP3 from the filtered tones that reach it} -body {
+    set tia_only [file join $scratch tia_cubic.params]
+    set stream [open $tia_only w]
+    puts $stream "lna_gm 0.04\nlna_cubic 0\nmixer_factor 0.45\ntia_cubic 0.1"
+    close $stream
+    set tone [expr {sqrt(8 * 50 * 1e-6) / 2}]
+    set table [model::run $program [list baseband $baseband rf $tia_only] [list 4e6 $tone 4.5e6 $tone] 1200 2000 iip3_tia]
+    set iip3 [measure::iip3 [measure::column $table time] [measure::column $table vi] 4e6 4.5e6 $tone]
+    # Each tone reaches the cubic through the 10 MHz pole, and the low tone
+    # also loses its own compression.
+    set a1 [expr {$tone * 0.04 * 0.45 * 1500 / hypot(1, 0.4)}]
+    set a2 [expr {$tone * 0.04 * 0.45 * 1500 / hypot(1, 0.45)}]
+    set fundamental [expr {$a1 * (1 - 0.75 * 0.1 * $a1 ** 2 - 1.5 * 0.1 * $a2 ** 2)}]
+    set product [expr {0.75 * 0.1 * $a1 ** 2 * $a2}]
+    near $iip3 [expr {[measure::available_dbm $tone] + 10 * log10($fundamental / $product)}] 0.05
 } -result 1
 
 test model-missing-name {a parameter file without the pole stops the model} -body {

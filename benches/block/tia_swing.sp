@@ -23,7 +23,7 @@ RRF RF RFDC 100
 XCORE RF G0 G90 G180 G270 TI TQ DIP DIN DQP DQN OIP OIN OQP OQN VDD 0 rx_core
 XTI TI DIP DIN OIP OIN VCM IRI EN CMI CMI VDD 0 tia_amp
 XTQ TQ DQP DQN OQP OQN VCM IRQ EN CMQ CMQ VDD 0 tia_amp
-XCLAMP CLAMP OIP OIN OQP OQN VCM VDD 0 clamp
+XCLAMP CLAMP EN OIP OIN OQP OQN VCM VDD 0 clamp
 
 * BIAS STAND-IN
 II IRI 0 20u

@@ -54,7 +54,7 @@ XWOIN oin 0 cparasitic c=30f
 XWOQP oqp 0 cparasitic c=30f
 XWOQN oqn 0 cparasitic c=30f
 XBIAS bias_en iref_lna iref_tia_i iref_tia_q vdd 0 bias
-XCLAMP clamp oip oin oqp oqn vcm vdd 0 clamp
+XCLAMP clamp bias_en oip oin oqp oqn vcm vdd 0 clamp
 
 * OUTPUT LOADS
 RLI oip oin 10k

@@ -1,13 +1,19 @@
-Subvane model block run: TIA outputs after CLAMP falls, every switch off
+Subvane model block run: TIA outputs from the deepest power-down state through the precharge and the clamp release, every switch off
 
-.param release=50n edge=100p
+* clamp_count is set by the model script from the sequencer's RTL.
+.param edge=100p reset=20n bias_rise=100n
+.param release={bias_rise+clamp_count*20n}
+.param tstop={release+700n}
 
 * SUPPLIES AND ENABLES
-* The bias runs from the start, as it does for 320 ns before the sequencer
-* releases the clamp.
+* The operating point has every enable low and the clamp open, as the
+* wakeup bench's co-simulated sequencer leaves them, so the outputs start
+* where leakage puts them. The clamp closes with the reset, the bias and the
+* precharge start with BIAS_EN, and the clamp lets go clamp_count clock
+* periods later, as the sequencer does.
 VDD vdd 0 {vdd}
-VBIAS bias_en 0 {vdd}
-VCLAMP clamp 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+VBIAS bias_en 0 pwl(0 0 {bias_rise} 0 {bias_rise+edge} {vdd})
+VCLAMP clamp 0 pwl(0 0 {reset} 0 {reset+edge} {vdd} {release} {vdd} {release+edge} 0)
 
 * RF SIDE STAND-IN
 VG0   g0   0 0
@@ -27,7 +33,7 @@ XWOIN oin 0 cparasitic c=30f
 XWOQP oqp 0 cparasitic c=30f
 XWOQN oqn 0 cparasitic c=30f
 XBIAS bias_en iref_lna iref_tia_i iref_tia_q vdd 0 bias
-XCLAMP clamp oip oin oqp oqn vcm vdd 0 clamp
+XCLAMP clamp bias_en oip oin oqp oqn vcm vdd 0 clamp
 RLNA iref_lna 0 10k    ; stands in for the LNA mirror diode
 
 * OUTPUT LOADS
@@ -38,8 +44,8 @@ CLIN oin 0 2p
 CLQP oqp 0 2p
 CLQN oqn 0 2p
 
-.save v(clamp) v(oip) v(oin) v(oqp) v(oqn)
-.tran 0.2n 1.2u 0 1n
+.save v(clamp) v(bias_en) v(vcm) v(oip) v(oin) v(oqp) v(oqn)
+.tran 0.2n {tstop} 0 1n
 
 .control
 set wr_singlescale
@@ -50,6 +56,8 @@ let out_in = v(oin)
 let out_qp = v(oqp)
 let out_qn = v(oqn)
 let clamp_v = v(clamp)
-wrdata settle.dat clamp_v out_ip out_in out_qp out_qn
+let bias_en_v = v(bias_en)
+let vcm = v(vcm)
+wrdata settle.dat clamp_v bias_en_v vcm out_ip out_in out_qp out_qn
 .endc
 .end

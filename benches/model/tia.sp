@@ -1,5 +1,9 @@
 Subvane model block run: TIA transimpedance, pole, offset and compression, every switch off
 
+* shunt is set by the model script: 0 for none, or the ohms of the running
+* mixer's shunt across each TIA input pair.
+.param length=10u
+
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
 VBIAS bias_en 0 {vdd}
@@ -26,7 +30,7 @@ XWOIN oin 0 cparasitic c=30f
 XWOQP oqp 0 cparasitic c=30f
 XWOQN oqn 0 cparasitic c=30f
 XBIAS bias_en iref_lna iref_tia_i iref_tia_q vdd 0 bias
-XCLAMP clamp oip oin oqp oqn vcm vdd 0 clamp
+XCLAMP clamp bias_en oip oin oqp oqn vcm vdd 0 clamp
 RLNA iref_lna 0 10k    ; stands in for the LNA mirror diode
 
 * OUTPUT LOADS
@@ -37,6 +41,22 @@ CLIN oin 0 2p
 CLQP oqp 0 2p
 CLQN oqn 0 2p
 
+* MIXER SHUNT STAND-IN
+* With the LO running, the switches' harmonic currents load each input pair
+* like a resistor and cut the loop gain. An rppd resistor stands in for it,
+* its length set from two replicas at this corner.
+.if (shunt > 0)
+XRSHI xcore.xip xcore.xin 0 rppd w=1u l={length}
+XRSHQ xcore.xqp xcore.xqn 0 rppd w=1u l={length}
+.endif
+VSHUNT shunt_value 0 {shunt}
+VREP1 rep1 0 0.1
+XREP1 rep1 0 0 rppd w=1u l=5u
+VREP2 rep2 0 0.1
+XREP2 rep2 0 0 rppd w=1u l=10u
+VREP3 rep3 0 0.1
+XREP3 rep3 0 0 rppd w=1u l={length}
+
 * BASEBAND CURRENT INTO THE I MIXER NODES
 * Equal and opposite, so the differential current is twice the source's.
 IXP 0 xcore.xip dc 0 ac 1 sin(0 20u 4meg)
@@ -46,8 +66,23 @@ IXN xcore.xin 0 dc 0 ac 1 sin(0 20u 4meg)
 set wr_singlescale
 set wr_vecnames
 
-* OFFSET AND COMMON MODE
+* SHUNT LENGTH
 op
+let shunt_ohms = v(shunt_value)
+if shunt_ohms > 0
+  let short = -0.1/i(vrep1)
+  let long = -0.1/i(vrep2)
+  let metres = 5e-6+5e-6*(shunt_ohms-short)/(long-short)
+  set metres = "$&metres"
+  alterparam length = $metres
+  reset
+  op
+  let built = -0.1/i(vrep3)
+  echo "shunt_length $&metres" > shunt.txt
+  echo "shunt_ohms $&built" >> shunt.txt
+end
+
+* OFFSET AND COMMON MODE
 let offset_i = v(oip)-v(oin)
 let offset_q = v(oqp)-v(oqn)
 let common_mode = (v(oip)+v(oin)+v(oqp)+v(oqn))/4
