@@ -281,7 +281,9 @@ proc measure::worst_s11 {frequencies real imaginary low high} {
 }
 
 # I/Q error: baseband responses with each switch on (complex pairs) and LO pulse centres and widths.
-# Q must lead I by a quarter period. A later Q pulse advances the Q baseband phase by the same angle.
+# Q must lead I by a quarter period. A late Q pulse advances the Q baseband phase for a tone above
+# the LO and retards it for a tone below, while the baseband phase error is the same for both, so
+# the phase error is |baseband| + |skew|, the worse of the two sidebands.
 proc measure::iq_error {responses centres widths period} {
     foreach phase {0 90 180 270} {
         foreach name {responses centres widths} {
@@ -319,10 +321,11 @@ proc measure::iq_error {responses centres widths period} {
     set baseband_phase [expr {(atan2($q_im, $q_re) - atan2($i_im, $i_re)) * 180.0 / $pi}]
     set centre_i [expr {([dict get $centres 0] + [dict get $centres 180]) / 2.0}]
     set centre_q [expr {([dict get $centres 90] + [dict get $centres 270]) / 2.0}]
-    set skew [expr {360.0 * ($centre_q - $centre_i - $period / 4.0) / $period}]
+    set baseband_phase [wrap_degrees $baseband_phase]
+    set skew [wrap_degrees [expr {360.0 * ($centre_q - $centre_i - $period / 4.0) / $period}]]
     return [dict create gain_error_db [expr {abs($baseband_gain + $lo_gain)}] \
-        phase_error_deg [expr {abs([wrap_degrees [expr {$baseband_phase + $skew}]])}] \
-        baseband_gain_db $baseband_gain lo_gain_db $lo_gain baseband_phase_deg [wrap_degrees $baseband_phase] skew_deg $skew]
+        phase_error_deg [expr {abs($baseband_phase) + abs($skew)}] \
+        baseband_gain_db $baseband_gain lo_gain_db $lo_gain baseband_phase_deg $baseband_phase skew_deg $skew]
 }
 
 # Wake-up: EN, READY, CLAMP, BIAS_EN and the four outputs from one transient.

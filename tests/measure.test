@@ -166,15 +166,41 @@ test iq-skew {Q pulses 1 ps late give 1.89 degrees} -body {
     near [dict get [measure::iq_error $responses $centres $widths $period] phase_error_deg] 1.89 1e-6
 } -result 1
 
-test iq-sign {a baseband Q lag cancels an equal advance from late Q pulses} -body {
+# Q response turned by baseband degrees, Q pulses moved late by skew degrees.
+proc skewed_iq {baseband skew} {
+    lassign [ideal_iq] responses centres widths period
+    set angle [expr {$baseband * acos(-1) / 180}]
+    dict set responses 90 [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    dict set responses 270 [list [expr {-cos($angle)}] [expr {-sin($angle)}]]
+    foreach phase {90 270} {
+        dict set centres $phase [expr {[dict get $centres $phase] + $skew / 360.0 * $period}]
+    }
+    measure::iq_error $responses $centres $widths $period
+}
+
+test iq-sideband {a baseband Q lag adds to an equal advance from late Q pulses} -body {
     lassign [ideal_iq] responses centres widths period
     set lag [expr {-1.89 * acos(-1) / 180}]
     dict set responses 90 [list [expr {cos($lag)}] [expr {sin($lag)}]]
     dict set responses 270 [list [expr {-cos($lag)}] [expr {-sin($lag)}]]
     dict set centres 90 [expr {[dict get $centres 90] + 1e-12}]
     dict set centres 270 [expr {[dict get $centres 270] + 1e-12}]
-    near [dict get [measure::iq_error $responses $centres $widths $period] phase_error_deg] 0 1e-6
+    near [dict get [measure::iq_error $responses $centres $widths $period] phase_error_deg] 3.78 1e-6
 } -result 1
+
+test iq-sideband-signs {every sign of baseband phase and skew gives |b| + |s|, either one larger} -body {
+    set results {}
+    foreach {baseband skew expected} {
+        0.4 1.3 1.7   0.4 -1.3 1.7   -0.4 1.3 1.7   -0.4 -1.3 1.7
+        1.1 0.25 1.35   1.1 -0.25 1.35   -1.1 0.25 1.35   -1.1 -0.25 1.35
+    } {
+        set figures [skewed_iq $baseband $skew]
+        lappend results [expr {[near [dict get $figures phase_error_deg] $expected 1e-9] \
+            && [near [dict get $figures baseband_phase_deg] $baseband 1e-9] \
+            && [near [dict get $figures skew_deg] $skew 1e-9]}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
 
 test iq-gain-both-orders {a 0.1 dB gain step reads 0.1 dB whichever channel is larger} -body {
     lassign [ideal_iq] responses centres widths period
