@@ -1,8 +1,15 @@
 CORNER ?= tt
-BENCHES := receive lna_noise s11 offset iq wakeup powerdown tia_loop startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := $(shell tclsh scripts/benches.tcl signoff/subvane.toml)
+ifneq ($(.SHELLSTATUS),0)
+$(error scripts/benches.tcl found no bench list in signoff/subvane.toml)
+endif
 
-.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(BENCHES)
+# The sequencer and flow benches keep the targets of the same names below,
+# which run the logic testbench and the whole ORFS flow.
+CORNER_BENCHES := $(filter-out sequencer flow,$(BENCHES))
+
+.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(CORNER_BENCHES)
 
 all: rtl
 	signoff sim signoff/subvane.toml receive --corner $(CORNER)
@@ -68,7 +75,7 @@ pending:
 
 # ONE BENCH AT ONE CORNER
 
-$(BENCHES): rtl
+$(CORNER_BENCHES): rtl
 	signoff sim signoff/subvane.toml $@ --corner $(CORNER)
 
 # BLOCK BENCHES AND CROSSED CORNERS

@@ -1,0 +1,3 @@
+[[bench]]
+name = "receive fast"
+deck = "benches/receive.sp"
