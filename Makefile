@@ -90,24 +90,15 @@ space := $(empty) $(empty)
 blocks:
 	signoff sim runs/crossed.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 2
 
+# A bench that fails at a crossing is recorded with the rest, so the runs'
+# exit codes are ignored. Where a log, a table or a run's figures are
+# missing, the script still writes the record with the gap in it, and fails.
 crossed:
-	commit=$$(git rev-parse --short HEAD); mkdir -p build/crossed; \
+	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do \
 	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
 	done; \
-	{ echo "# make crossed at commit $$commit, $$(date -u +%Y-%m-%d), schematic, no mismatch"; \
-	  echo "# signoff sim runs/crossed.toml BENCH --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0"; \
-	  echo; echo "# VERDICTS"; \
-	  for bench in $(CROSSED_BENCHES); do grep -E "^$$bench |^SIGNOFF" build/crossed/$$bench.log || echo "$$bench: no output"; done; \
-	  echo; echo "# ROWS"; \
-	  for bench in $(CROSSED_BENCHES); do grep -E "^\| [a-z]" build/signoff/crossed.sim.$$bench/spec/table.md | grep -v "^| Row"; done; \
-	  echo; echo "# FIGURES"; \
-	  for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
-	    log=build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log; \
-	    if [ -f $$log ]; then \
-	      echo "$$bench $$corner: $$(awk '/^[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]/ { printf "%s%s=%s", sep, $$1, $$3; sep = ", " }' $$log)"; \
-	    else echo "$$bench $$corner: no run log"; fi; \
-	  done; done; } > runs/crossed.txt
+	tclsh scripts/crossed.tcl runs/crossed.txt $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) build/crossed build/signoff "$(CROSSED)" "$(CROSSED_BENCHES)"
 
 # LONG WAKE-UP RECORD
 # Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and
