@@ -112,7 +112,8 @@ wakeup-long: rtl
 
 # DATASHEET
 # RUN is the folder that a signoff run leaves. It records no commit or date,
-# so the caller gives both (COMMIT= and DATE=).
+# so the caller gives both (COMMIT= and DATE=). The results table is also
+# written into README.md, between its two marker lines.
 
 .PHONY: datasheet
 RUN ?= build/signoff/subvane
@@ -121,7 +122,7 @@ PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 datasheet: build/gds/rx_core.gds
-	tclsh scripts/datasheet.tcl $(RUN) $(RUN_CONFIG) "$(COMMIT)" "$(DATE)" doc/results.rst build/datasheet
+	tclsh scripts/datasheet.tcl $(RUN) $(RUN_CONFIG) "$(COMMIT)" "$(DATE)" doc/results.rst README.md build/datasheet
 	rm -f doc/images/gain.png doc/images/baseband.png doc/images/wakeup.png
 	gnuplot -c doc/plots.gp build/datasheet doc/images
 	$(PYTHON_EXE) scripts/render_layout.py build/gds/rx_core.gds $(LAYER_PROPERTIES) doc/images/rx_core_layout.png

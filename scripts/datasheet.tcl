@@ -402,9 +402,101 @@ proc datasheet::printed {path names} {
     return $figures
 }
 
+# POWER
+
+# The value that a run log prints for a figure as 'name = number', as meas
+# and print write it. A name printed twice must give the same value.
+proc datasheet::logged {path name} {
+    set text [measure::read_text $path "run log"]
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> word]} continue
+        if {![measure::is_number $word]} {
+            error "$path gives '$word' for $name"
+        }
+        if {[expr {double($word)}] ni $found} {
+            lappend found [expr {double($word)}]
+        }
+    }
+    if {![llength $found]} {
+        error "$path does not print $name"
+    }
+    if {[llength $found] > 1} {
+        error "$path prints $name as [join $found { and }]"
+    }
+    return [lindex $found 0]
+}
+
+# Supply power at tt from the run's row on receive.power_mw, and the LO drive
+# power that the receive bench's run log prints at tt.
+proc datasheet::power {run config values} {
+    set specs [lmap spec [dict get $config spec] {
+        if {[dict get $spec figure] ne "receive.power_mw"} continue
+        set spec
+    }]
+    if {[llength $specs] != 1} {
+        error "[llength $specs] rows of the configuration take receive.power_mw, not 1"
+    }
+    set spec [lindex $specs 0]
+    set name [dict get $spec name]
+    if {![dict exists $spec unit] || [dict get $spec unit] ne "mW"} {
+        error "the $name row is not in mW"
+    }
+    set at_tt {}
+    if {[dict exists $values $name]} {
+        set at_tt [lmap entry [dict get $values $name] {
+            if {[lindex $entry 0] ne "tt"} continue
+            set entry
+        }]
+    }
+    if {![llength $at_tt]} {
+        error "the run holds no value of the $name row at tt"
+    }
+    set supply [lindex [worst $spec $at_tt] 2]
+    set drive [logged [file join $run spec receive tt run.log] lo_drive_mw]
+    return [dict create row $name supply_mw $supply lo_drive_mw $drive]
+}
+
+# README
+
+namespace eval datasheet {
+    variable readme_begin "<!-- BEGIN RESULTS TABLE, written by make datasheet -->"
+    variable readme_end "<!-- END RESULTS TABLE -->"
+}
+
+proc datasheet::markdown_table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join [lmap cell $row {string map {| \\|} $cell}] { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# Puts the block in place of the lines between the README's two markers. Each
+# marker must stand once, on a line of its own, and the begin marker first.
+proc datasheet::readme_with {text block} {
+    variable readme_begin
+    variable readme_end
+    set lines [split $text \n]
+    set trimmed [lmap line $lines {string trim $line}]
+    set begins [lsearch -all -exact $trimmed $readme_begin]
+    set ends [lsearch -all -exact $trimmed $readme_end]
+    if {[llength $begins] != 1 || [llength $ends] != 1} {
+        error "the README holds the begin marker [llength $begins] times and the end marker [llength $ends] times, not once each"
+    }
+    if {[lindex $ends 0] < [lindex $begins 0]} {
+        error "the README's end marker stands before its begin marker"
+    }
+    set kept [concat [lrange $lines 0 [lindex $begins 0]] [split $block \n] [lrange $lines [lindex $ends 0] end]]
+    return [join $kept \n]
+}
+
 # RESULTS
 
-proc datasheet::write {run config_path commit date results data} {
+# Everything is read and composed before the first file is written, so that a
+# run that can't be read leaves the results, the README and the plot data as
+# they were.
+proc datasheet::write {run config_path commit date results readme data} {
     foreach {word name} [list $commit commit $date date] {
         if {[string trim $word] eq ""} {
             error "no $name is given for the run in $run"
@@ -426,6 +518,7 @@ proc datasheet::write {run config_path commit date results data} {
             error "values.csv holds the row $row, which $config_path does not define"
         }
     }
+    set readme_text [measure::read_text $readme README]
     set label "commit $commit, $date"
 
     # Summary table
@@ -464,16 +557,25 @@ proc datasheet::write {run config_path commit date results data} {
         }
         lappend by_corner $cells
     }
+    set power [power $run $config $values]
+
+    # README table
+    set readme_rows [lmap row $summary {
+        lassign $row about limit worst where - status
+        list $about $limit $worst $where $status
+    }]
+    set block [list "" "Figures of the run of commit $commit on $date, as in the datasheet." "" \
+        [markdown_table {Row Limit Worst Where Status} $readme_rows] ""]
+    set readme_text [readme_with $readme_text [join $block \n]]
 
     # Plot data
-    file delete -force $data
-    file mkdir $data
+    set files [dict create]
     set notes {}
     set settings [list "run_label = \"$label\""]
 
     set gain [gain_data $config $values]
     if {[llength $gain]} {
-        write_file [file join $data gain.dat] [lindex $gain 0]
+        dict set files gain.dat [lindex $gain 0]
         lappend settings "gain_min = [lindex $gain 1]" "gain_corners = \"$corners\""
     } else {
         lappend notes "The run holds no value of the conversion gain row, so the gain plot is not drawn."
@@ -481,7 +583,7 @@ proc datasheet::write {run config_path commit date results data} {
 
     set baseband_corners [bench_corners $run model $corners]
     foreach corner $baseband_corners {
-        write_file [file join $data baseband_$corner.dat] [baseband_data [file join $run spec model $corner baseband.dat]]
+        dict set files baseband_$corner.dat [baseband_data [file join $run spec model $corner baseband.dat]]
     }
     if {[llength $baseband_corners]} {
         lappend settings "baseband_corners = \"$baseband_corners\""
@@ -492,22 +594,33 @@ proc datasheet::write {run config_path commit date results data} {
     set wakeup_corners [bench_corners $run wakeup $corners]
     set wakeup_corner [lindex $wakeup_corners 0]
     if {[llength $wakeup_corners]} {
-        write_file [file join $data wakeup.dat] [wakeup_data [file join $run spec wakeup $wakeup_corner wakeup.dat]]
+        dict set files wakeup.dat [wakeup_data [file join $run spec wakeup $wakeup_corner wakeup.dat]]
         lappend settings "wakeup_corner = \"$wakeup_corner\""
     } else {
         lappend notes "The run holds no wakeup bench, so the wake-up waveform and the output DC with the LO running are not given."
     }
-    write_file [file join $data settings.gp] [join $settings \n]\n
+    dict set files settings.gp [join $settings \n]\n
 
     # Text
     set text {}
-    lappend text ".. Generated by scripts/datasheet.tcl (make datasheet) from [file join $run spec values.csv]." \
+    lappend text ".. Generated by scripts/datasheet.tcl (make datasheet) from the signoff run of $label." \
         ".. Edit the script, not this file." "" "Results" "-------" ""
-    lappend text "The figures below come from the signoff run folder ``$run`` of commit $commit, made on $date.\
+    lappend text "The figures below come from the signoff run of commit $commit, made on $date.\
         Worst is the value nearest to the limit over the corners and, where a row has them, over the mismatch samples.\
         A 3 sigma row gives the mean less and plus three standard deviations at each corner.\
         In the source column, an extracted block was simulated as extracted from its layout and every other block as a schematic." ""
     lappend text [list_table "Results, $label" {Row Limit Worst Where Source Status} $summary] ""
+
+    set supply [dict get $power supply_mw]
+    set drive [dict get $power lo_drive_mw]
+    lappend text "The supply power is drawn from VDD and VDDLO with the LO running.\
+        The LO drive power is what the receive testbench's four 50 ohm LO sources deliver into the LO pins,\
+        which neither supply carries, and which an on-chip LO source would have to supply." ""
+    lappend text [list_table "Power with the LO running at tt, $label" {Figure Power} [list \
+        [list "Supply power, VDD and VDDLO (row [dict get $power row])" [with_unit [number $supply] mW]] \
+        [list "LO drive power into the four LO pins" [with_unit [number $drive] mW]] \
+        [list "Supply and LO drive together" [with_unit [number [expr {$supply + $drive}]] mW]]]] ""
+
     lappend text [list_table "Worst at each corner, $label" [concat Row Unit $corners] $by_corner] ""
 
     if {[llength $wakeup_corners]} {
@@ -536,15 +649,23 @@ proc datasheet::write {run config_path commit date results data} {
         lappend text ".. figure:: images/wakeup.png" "" \
             "   Wake-up from EN at $wakeup_corner with no RF input, extracted core with the co-simulated sequencer, $label." ""
     }
+
+    # Files
+    file delete -force $data
+    file mkdir $data
+    dict for {name content} $files {
+        write_file [file join $data $name] $content
+    }
     write_file $results [join $text \n]
+    write_file $readme $readme_text
     foreach note $notes {
         puts stderr "note: $note"
     }
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "datasheet.tcl"} {
-    if {[llength $::argv] != 6} {
-        puts stderr "usage: tclsh scripts/datasheet.tcl RUN CONFIG COMMIT DATE RESULTS DATA"
+    if {[llength $::argv] != 7} {
+        puts stderr "usage: tclsh scripts/datasheet.tcl RUN CONFIG COMMIT DATE RESULTS README DATA"
         exit 2
     }
     if {[catch {datasheet::write {*}$::argv} message]} {

@@ -170,8 +170,9 @@ test printed-garbled {a figure that is not a number fails} -body {
 test bench-corners {corners come in the configuration's order, none for a bench that did not run} -body {
     list [datasheet::bench_corners [file join $cases datasheet_run] model {ss_cold tt}] \
         [datasheet::bench_corners [file join $cases datasheet_run] model {tt ss_cold}] \
-        [datasheet::bench_corners [file join $cases datasheet_run] receive {tt ss_cold}]
-} -result {{ss_cold tt} {tt ss_cold} {}}
+        [datasheet::bench_corners [file join $cases datasheet_run] receive {tt ss_cold}] \
+        [datasheet::bench_corners [file join $cases datasheet_run] iq {tt ss_cold}]
+} -result {{ss_cold tt} {tt ss_cold} tt {}}
 
 test bench-corners-empty {a bench folder with no corner in it fails} -body {
     set folder [scratch]
@@ -179,26 +180,139 @@ test bench-corners-empty {a bench folder with no corner in it fails} -body {
     datasheet::bench_corners $folder wakeup {tt ss_cold}
 } -returnCodes error -match glob -result {*holds no run at any corner*}
 
+# POWER
+
+test logged-figure {a figure printed by the deck is read, meas lines beside it} -body {
+    list [datasheet::logged [file join $cases datasheet_run spec receive tt run.log] lo_drive_mw] \
+        [datasheet::logged [file join $cases datasheet_run spec receive tt run.log] plo]
+} -result {5.612 0.00639}
+
+test logged-missing {a run log that does not print the figure fails, a longer name notwithstanding} -body {
+    datasheet::logged [file join $cases datasheet_log_no_drive.log] lo_drive_mw
+} -returnCodes error -match glob -result {*does not print lo_drive_mw}
+
+test logged-garbled {a figure that is not a number fails} -body {
+    datasheet::logged [file join $cases datasheet_log_drive_garbled.log] lo_drive_mw
+} -returnCodes error -match glob -result {*gives 'failed' for lo_drive_mw}
+
+test logged-twice {a figure printed with two values fails, a repeated equal value does not} -body {
+    datasheet::logged [file join $cases datasheet_log_drive_twice.log] lo_drive_mw
+} -returnCodes error -match glob -result {*prints lo_drive_mw as 5.612 and 2.806}
+
+test logged-no-log {a missing run log fails} -body {
+    datasheet::logged [file join $cases datasheet_run spec receive ss_cold run.log] lo_drive_mw
+} -returnCodes error -match glob -result {no run log at *}
+
+test power-run {supply power from the row at tt, LO drive power from the run log at tt} -body {
+    set values [datasheet::read_values [file join $cases datasheet_run spec values.csv] $corners]
+    datasheet::power [file join $cases datasheet_run] $config $values
+} -result {row power supply_mw 16.56 lo_drive_mw 5.612}
+
+test power-no-value {a run without the supply power at tt fails} -body {
+    set values [datasheet::read_values [file join $cases datasheet_run spec values.csv] $corners]
+    datasheet::power [file join $cases datasheet_run] $config [dict remove $values power]
+} -returnCodes error -result {the run holds no value of the power row at tt}
+
+test power-no-row {a configuration without a row on the supply power fails} -body {
+    set values [datasheet::read_values [file join $cases datasheet_run spec values.csv] $corners]
+    set specs [lmap spec [dict get $config spec] {
+        if {[dict get $spec name] eq "power"} continue
+        set spec
+    }]
+    datasheet::power [file join $cases datasheet_run] [dict replace $config spec $specs] $values
+} -returnCodes error -result {0 rows of the configuration take receive.power_mw, not 1}
+
+# README
+
+test markdown-table {cells are joined by bars, and a bar in a cell is escaped} -body {
+    datasheet::markdown_table {Row Limit} {{{gain | loss} {at least 22 dB}} {power {}}}
+} -result "| Row | Limit |\n|---|---|\n| gain \\| loss | at least 22 dB |\n| power |  |"
+
+test readme-markers {the lines between the markers are replaced, the rest kept} -body {
+    datasheet::readme_with [read_case [file join $cases datasheet_readme.md]] "\nNEW TABLE\n"
+} -result {# Example
+
+Text before the results.
+
+<!-- BEGIN RESULTS TABLE, written by make datasheet -->
+
+NEW TABLE
+
+<!-- END RESULTS TABLE -->
+
+Text after the results.
+}
+
+test readme-none {a README without markers fails} -body {
+    datasheet::readme_with [read_case [file join $cases datasheet_readme_none.md]] "NEW TABLE"
+} -returnCodes error -result {the README holds the begin marker 0 times and the end marker 0 times, not once each}
+
+test readme-one {a README with the begin marker only fails} -body {
+    datasheet::readme_with [read_case [file join $cases datasheet_readme_one.md]] "NEW TABLE"
+} -returnCodes error -result {the README holds the begin marker 1 times and the end marker 0 times, not once each}
+
+test readme-twice {a README with a marker twice fails} -body {
+    set text [read_case [file join $cases datasheet_readme.md]]
+    datasheet::readme_with $text$text "NEW TABLE"
+} -returnCodes error -result {the README holds the begin marker 2 times and the end marker 2 times, not once each}
+
+test readme-reversed {a README with the end marker first fails} -body {
+    datasheet::readme_with [read_case [file join $cases datasheet_readme_reversed.md]] "NEW TABLE"
+} -returnCodes error -result {the README's end marker stands before its begin marker}
+
 # WHOLE RUN
 
-test write-run {a run folder gives the results, the worst of each row and the plot data} -body {
+test write-run {a run folder gives the results, the worst of each row, the power, the README table and the plot data} -body {
     set folder [scratch]
+    file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
     datasheet::write [file join $cases datasheet_run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
-        [file join $folder results.rst] [file join $folder data]
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
     set text [read_case [file join $folder results.rst]]
+    set readme [read_case [file join $folder README.md]]
     list [regexp {\* - Load of each LO pin\n     - at most 200 fF\n     - 205 fF\n     - ss_cold\n     - schematic\n     - not met} $text] \
         [regexp {\* - offset_i\n     - mV\n     - -3.5\n     - 4.49} $text] \
         [regexp {\* - power\n     - mW\n     - 16.56\n     - \n} $text] \
         [regexp {images/wakeup.png} $text] [regexp {commit abc1234, 2026-12-20} $text] \
         [regexp {\* - tt\n     - 1.25\n     - -0.75} $text] \
+        [regexp {VDDLO \(row power\)\n     - 16.56 mW\n   \* - LO drive power into the four LO pins\n     - 5.612 mW\n   \* - Supply and LO drive together\n     - 22.17 mW} $text] \
+        [regexp {/tmp|build/signoff|datasheet_run} $text] \
         [lsort [glob -tails -directory [file join $folder data] *]] \
-        [read_case [file join $folder data gain.dat]]
-} -result [list 1 1 1 1 1 1 {baseband_ss_cold.dat baseband_tt.dat gain.dat settings.gp wakeup.dat} "# index corner gain_db\n1 tt 28.21\n2 ss_cold 26.49\n"]
+        [read_case [file join $folder data gain.dat]] \
+        [string map [list [read_case [file join $cases datasheet_readme_table.md]] TABLE] $readme]
+} -result [list 1 1 1 1 1 1 1 0 {baseband_ss_cold.dat baseband_tt.dat gain.dat settings.gp wakeup.dat} \
+    "# index corner gain_db\n1 tt 28.21\n2 ss_cold 26.49\n" \
+    "# Example\n\nText before the results.\n\n<!-- BEGIN RESULTS TABLE, written by make datasheet -->\nTABLE<!-- END RESULTS TABLE -->\n\nText after the results.\n"]
+
+test write-no-markers {a README without markers fails, and no file is written} -body {
+    set folder [scratch]
+    file copy [file join $cases datasheet_readme_none.md] [file join $folder README.md]
+    set code [catch {datasheet::write [file join $cases datasheet_run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]} message]
+    list $code $message [file exists [file join $folder results.rst]] [file exists [file join $folder data]] \
+        [string equal [read_case [file join $folder README.md]] [read_case [file join $cases datasheet_readme_none.md]]]
+} -result {1 {the README holds the begin marker 0 times and the end marker 0 times, not once each} 0 0 1}
+
+test write-no-readme {a missing README fails} -body {
+    set folder [scratch]
+    datasheet::write [file join $cases datasheet_run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
+} -returnCodes error -match glob -result {no README at *}
+
+test write-no-drive {a run whose receive log lacks the LO drive power fails, and no file is written} -body {
+    set folder [scratch]
+    file copy [file join $cases datasheet_run] [file join $folder run]
+    file copy -force [file join $cases datasheet_log_no_drive.log] [file join $folder run spec receive tt run.log]
+    file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
+    set code [catch {datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]} message]
+    list $code [string match "*does not print lo_drive_mw" $message] [file exists [file join $folder results.rst]] \
+        [string equal [read_case [file join $folder README.md]] [read_case [file join $cases datasheet_readme.md]]]
+} -result {1 1 0 1}
 
 test write-no-commit {a run without a commit fails} -body {
     set folder [scratch]
     datasheet::write [file join $cases datasheet_run] tests/cases/datasheet_config.toml "" 2026-12-20 \
-        [file join $folder results.rst] [file join $folder data]
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
 } -returnCodes error -match glob -result {no commit is given*}
 
 test write-unknown-row {a row in values.csv that the configuration lacks fails} -body {
@@ -206,15 +320,17 @@ test write-unknown-row {a row in values.csv that the configuration lacks fails} 
     file mkdir [file join $folder run spec]
     datasheet::write_file [file join $folder run spec values.csv] "row,where,value,unit,netlist\nnoise,tt,3.1,dB,schematic\n"
     datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
-        [file join $folder results.rst] [file join $folder data]
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
 } -returnCodes error -match glob -result {values.csv holds the row noise*}
 
 test write-missing-wakeup {a wakeup bench that ran without leaving its table fails} -body {
     set folder [scratch]
     file mkdir [file join $folder run spec wakeup tt]
     file copy [file join $cases datasheet_run spec values.csv] [file join $folder run spec values.csv]
+    file copy [file join $cases datasheet_run spec receive] [file join $folder run spec receive]
+    file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
     datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
-        [file join $folder results.rst] [file join $folder data]
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
 } -returnCodes error -match glob -result {no table at *wakeup.dat}
 
 file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_test_[pid]]

@@ -23,6 +23,8 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 23d3684, in a fresh clone with an empty HOME on 2026-12-20. Both configurations ended SIGNOFF PASS, and all four planted faults were caught. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
 
+<!-- BEGIN RESULTS TABLE, written by make datasheet -->
+
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Conversion gain at 4 MHz, differential | at least 22 dB | 26.49 dB | ss_cold | met |
@@ -52,6 +54,8 @@ All figures below come from one run of `.ci/run` (`make test`, every configurati
 | Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.151 ns | fast Liberty | met |
 | Sequencer routing violations | 0 | 0 | | met |
 
+<!-- END RESULTS TABLE -->
+
 signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner, and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.061% of each other at worst (the rows allow 2%). The mixer nodes differ by 8.5 fF of wiring on 15.4 pF each.
 
 On the schematic, a `signoff sim signoff/subvane.toml iq --schematic` run on commit 22615c9, whose circuits are those of b5aed24, at all five corners with 30 samples each gave a worst I/Q phase error of 0.752 degree (ss_cold) and a worst gain error of 0.178 dB (ss_cold), so the layout adds 0.21 degree and no gain error to the worst sample.
@@ -67,14 +71,14 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make` | compiles the sequencer and runs the receive bench at tt (`CORNER=ss_cold` for another corner) |
 | `make test` | builds the sequencer, the drawn core and the sequencer's flow, runs the unit tests of the project's scripts, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws rx_core with Magic into `build/gds/rx_core.gds` and writes its extracted netlist with the parallel fingers merged |
-| `make BENCH` | runs one bench at one corner (`make iq CORNER=ff_hot`) |
+| `make BENCH` | runs one bench of `signoff/subvane.toml` at one corner (`make iq CORNER=ff_hot`), except `sequencer` and `flow`, whose targets are below |
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
 | `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt` |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
 | `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make model-params` | runs the model_offset bench at the five corners and rewrites the baseband parameter files in `tests/cases/` that the sequencer's testbench reads |
-| `make datasheet RUN=build/signoff/subvane COMMIT=... DATE=...` | writes the datasheet's results table and plots from one signoff run folder, and renders the layout of rx_core |
+| `make datasheet RUN=build/signoff/subvane COMMIT=... DATE=...` | writes the datasheet's results (`doc/results.rst`) and plots from one signoff run folder, puts the same results table into this README between its two marker lines, and renders the layout of rx_core |
 
 The project needs `signoff`, the sign-off command installed on this machine kind, beside ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and Debian's tcllib for the tone fit. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which `make test` prints. `.ci/run` installs what it needs and calls `make test`, and fails if any configuration fails.
 

@@ -1,0 +1,13 @@
+# Example
+
+Text before the results.
+
+<!-- BEGIN RESULTS TABLE, written by make datasheet -->
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Old row | at most 1 | 2 | tt | not met |
+
+<!-- END RESULTS TABLE -->
+
+Text after the results.
