@@ -6,6 +6,11 @@ calculation, and fixed. A second review of the plan and the specification
 added the cases marked R2. Each row names the run that covers it. Runs that
 do not exist yet are on ``signoff/pending``.
 
+Rows DR15 onwards come from a third round, which read the built design, the
+CI run of commit 23d3684 and the plan for the divider, the trim and the
+faster wake-up. They are drafts. Their fixes are planned, not yet built,
+and each names the run that will cover it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -69,7 +74,11 @@ do not exist yet are on ``signoff/pending``.
      - medium
      - Counted in the budgets. The LO-running output DC is printed beside
        the offset row.
-     - ``vout_dc_i_mv`` and ``vout_dc_q_mv`` from the wakeup bench.
+     - Not covered yet. The wakeup bench has no mismatch, so its
+       ``vout_dc_i_mv`` and ``vout_dc_q_mv`` give only the nominal output
+       DC with the LO running, not the offset. The offset with the LO
+       running is for the trim's make target, which is not built yet
+       (DR20).
    * - DR8
      - 880 kohm drawn for the divider falls to 550 kohm at ff_hot, and the
        sequencer's cells are in no transistor bench.
@@ -145,3 +154,107 @@ do not exist yet are on ``signoff/pending``.
      - A model_offset bench and a second fault entry on its row.
      - model_offset at every corner and the fault tia_load_model, in the CI
        run of commit 23d3684.
+   * - DR15
+     - M1 and M2 of the LNA use the kit's default MOS model (rfmode=0),
+       which has no gate resistance, bulk network or non-quasi-static
+       charge, so the signed-off noise figure is optimistic. With rfmode=1
+       on both, short .noise runs on the built LNA read over the 4 dB row
+       at ss_hot.
+     - high
+     - The LNA moves to the RF model and is redesigned for 4 dB at every
+       corner within the 21 mW row, with the finger count and width as the
+       first levers.
+     - noise_figure and s11 at every corner in the CI run, with rfmode=1 on
+       M1 and M2.
+   * - DR16
+     - measure::iq_error took ``|b + s|`` for baseband phase error b and LO
+       skew s. That is the sideband above the LO only. Below it a late Q
+       pulse retards Q, and that sideband reads ``|b - s|``.
+     - high
+     - ``phase_error_deg`` is ``|b| + |s|``, the worse of the two sidebands.
+     - iq_phase in the CI run, and the sideband tests in tests/measure.test,
+       with b and s in all four sign pairs and either one the larger.
+   * - DR17
+     - The powerdown bench held every LOB pin high. A stopped LO can rest
+       with a pin low, and then that buffer's pull-up joins the header's
+       drain to the grounded switch gate, so the header holds the whole
+       supply. With the pins low the bench exceeds the 10 uA row at ff_hot.
+     - high
+     - The bench runs both static LO states and takes the worse. The LO
+       buffer's power-down is redesigned so that a low pin adds little.
+     - The powerdown row with both LOB states, in the CI run.
+   * - DR18
+     - At the operating point the sequencer's outputs are low, so the clamp
+       is open and the outputs start where leakage puts them, far above VCM
+       at ss_hot. The 1.41 Mohm divider can't move them within the reset
+       pulse, so the TIAs slew from there, READY needs count 40 and the
+       wakeup runs are the costliest in CI.
+     - medium
+     - A precharge divider switched by BIAS_EN, CLAMP at count 10 and READY
+       near count 24, from the same deepest start. The model's wake-up
+       block run starts from that state too.
+     - wakeup and ready_after_settle at every corner in the CI run, and the
+       model's wake-up block run.
+   * - DR19
+     - The model's IIP3 takes the TIA's cubic coefficient from a block run
+       with every switch off. With the LO running the mixer's shunt cuts
+       the TIA's loop gain by about three (DR7), and the IIP3 falls by
+       about 5 dB by hand estimate.
+     - medium
+     - The TIA block run puts an rppd shunt across its inputs, equal to the
+       shunt that the mixer block run measures at the corner.
+     - The iip3 stretch row in the CI run, with the TIA coefficient taken
+       with the rppd shunt.
+   * - DR20
+     - DR7 was said to be covered by the wakeup bench's output DC, but that
+       bench has no mismatch, so it shows no offset with the LO running.
+     - medium
+     - The trim DAC acts at the TIA's first stage, where one code serves
+       both LO states. A make target runs the trim with the LO running at
+       tt over ten samples and commits its record. DR7's row is corrected.
+     - Not covered yet. The trim's make target with the LO running is not
+       built yet.
+   * - DR21
+     - The receive bench's four 50 ohm LO sources deliver about 5.6 mW at
+       tt into the LO pins (4 C VDD^2 f with 184 fF a pin, by hand), which
+       neither VDD nor VDDLO carries, so the supply power leaves out what an
+       on-chip LO source must spend.
+     - low
+     - The receive bench prints ``lo_drive_mw``, and the datasheet lists it
+       beside the supply power.
+     - The datasheet's power table at tt (receive.lo_drive_mw) from the CI
+       run. The generator fails without the figure.
+   * - DR22
+     - A precharge divider switched only at its foot still joins VDD to VCM
+       through its upper segments in power-down. VCM rises towards the
+       supply, the clamp switches stop conducting, the outputs are no
+       longer held and the power-down current rises.
+     - high
+     - The precharge divider has its own tap, joined to VCM by a pass
+       switch, and a header and a foot, all driven by BIAS_EN. The
+       powerdown bench prints VCM, and a VCM more than 20 mV from VDD/4
+       voids the run.
+     - The powerdown row and its VCM check, in the CI run.
+   * - DR25
+     - The first plan charged Cb only through Cf. Cb charges through Rf,
+       so the outputs reach VCM after count 8, and READY at count 20 leaves
+       less than 150 ns after settling at ss_hot.
+     - medium
+     - rppd segments, LNA_EN at count 8, CLAMP at count 10, READY_COUNT
+       from the measured settling plus 150 ns (about 24), and a target of
+       0.6 us with 0.5 us as the goal.
+     - wakeup and ready_after_settle at every corner in the CI run.
+   * - DR26
+     - The rebuilt run-cost budget did not add up. At the wakeup deck's
+       measured cost per nanosecond of running LO, the wakeup alone fills
+       most of it, and a receive_div run through the sequencer, a
+       successive-approximation trim, the LO leakage over 30 samples and a
+       TIA coefficient with the LO running take the whole past the
+       60-minute bound on 8 cores.
+     - medium
+     - receive_div drives subvane_rx with static enables, the trim takes
+       four operating points, the TIA coefficient comes from a short run
+       with an equivalent shunt, the LO leakage is a make target, and the
+       budget is rebuilt item by item.
+     - The run times in the README from the CI run, and the run-cost row
+       on ``signoff/pending`` while the run misses its budget.
