@@ -178,7 +178,8 @@ and each names the run that will cover it.
      - The powerdown bench held every LOB pin high. A stopped LO can rest
        with a pin low, and then that buffer's pull-up joins the header's
        drain to the grounded switch gate, so the header holds the whole
-       supply. With the pins low the bench exceeds the 10 uA row at ff_hot.
+       supply. A copy of the bench with every pin low reads over the 10 uA
+       row at ff_hot.
      - high
      - The bench runs both static LO states and takes the worse. The LO
        buffer's power-down is redesigned so that a low pin adds little.

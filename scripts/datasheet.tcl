@@ -10,6 +10,8 @@ namespace eval datasheet {
         sequencer* {logic in Icarus}
         flow*      {OpenROAD flow}
     }
+    variable readme_begin "<!-- BEGIN RESULTS TABLE, written by make datasheet -->"
+    variable readme_end "<!-- END RESULTS TABLE -->"
 }
 
 # CONFIGURATION
@@ -458,11 +460,6 @@ proc datasheet::power {run config values} {
 }
 
 # README
-
-namespace eval datasheet {
-    variable readme_begin "<!-- BEGIN RESULTS TABLE, written by make datasheet -->"
-    variable readme_end "<!-- END RESULTS TABLE -->"
-}
 
 proc datasheet::markdown_table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]

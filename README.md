@@ -73,7 +73,7 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make layout` | draws rx_core with Magic into `build/gds/rx_core.gds` and writes its extracted netlist with the parallel fingers merged |
 | `make BENCH` | runs one bench of `signoff/subvane.toml` at one corner (`make iq CORNER=ff_hot`), except `sequencer` and `flow`, whose targets are below |
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
-| `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt` |
+| `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt`, where a missing log is written as such and fails the target |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
 | `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
@@ -94,7 +94,7 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 | `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
 | `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the configuration that extracts it |
 | `benches/` | the sign-off benches, plain ngspice decks, and `block/` with the block testbenches |
-| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, and the datasheet's generators |
+| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, `benches.tcl`, which lists the benches for the Makefile, `crossed.tcl`, which writes the crossed-corner record, and the datasheet's generators |
 | `tests/` | tcltest cases for the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the crossed-corner and long wake-up configurations and their records |
