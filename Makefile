@@ -93,7 +93,10 @@ blocks:
 # A bench that fails at a crossing is recorded with the rest, so the runs'
 # exit codes are ignored. Where a log, a table or a run's figures are
 # missing, the script still writes the record with the gap in it, and fails.
+# The old logs and run folders go first, so that none of them is recorded
+# for a run that stopped early.
 crossed:
+	rm -rf build/crossed $(addprefix build/signoff/crossed.sim.,$(CROSSED_BENCHES))
 	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do \
 	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
