@@ -1,8 +1,15 @@
 CORNER ?= tt
-BENCHES := receive lna_noise s11 offset iq wakeup powerdown tia_loop startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := $(shell tclsh scripts/benches.tcl signoff/subvane.toml)
+ifneq ($(.SHELLSTATUS),0)
+$(error scripts/benches.tcl found no bench list in signoff/subvane.toml)
+endif
 
-.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(BENCHES)
+# The sequencer and flow benches keep the targets of the same names below,
+# which run the logic testbench and the whole ORFS flow.
+CORNER_BENCHES := $(filter-out sequencer flow,$(BENCHES))
+
+.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(CORNER_BENCHES)
 
 all: rtl
 	signoff sim signoff/subvane.toml receive --corner $(CORNER)
@@ -68,7 +75,7 @@ pending:
 
 # ONE BENCH AT ONE CORNER
 
-$(BENCHES): rtl
+$(CORNER_BENCHES): rtl
 	signoff sim signoff/subvane.toml $@ --corner $(CORNER)
 
 # BLOCK BENCHES AND CROSSED CORNERS
@@ -83,24 +90,18 @@ space := $(empty) $(empty)
 blocks:
 	signoff sim runs/crossed.toml $(BLOCK_BENCHES) --corner $(CORNER) -j 2
 
+# A bench that fails at a crossing is recorded with the rest, so the runs'
+# exit codes are ignored. Where a log, a table or a run's figures are
+# missing, the script still writes the record with the gap in it, and fails.
+# The old logs and run folders go first, so that none of them is recorded
+# for a run that stopped early.
 crossed:
-	commit=$$(git rev-parse --short HEAD); mkdir -p build/crossed; \
+	rm -rf build/crossed $(addprefix build/signoff/crossed.sim.,$(CROSSED_BENCHES))
+	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do \
 	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
 	done; \
-	{ echo "# make crossed at commit $$commit, $$(date -u +%Y-%m-%d), schematic, no mismatch"; \
-	  echo "# signoff sim runs/crossed.toml BENCH --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0"; \
-	  echo; echo "# VERDICTS"; \
-	  for bench in $(CROSSED_BENCHES); do grep -E "^$$bench |^SIGNOFF" build/crossed/$$bench.log || echo "$$bench: no output"; done; \
-	  echo; echo "# ROWS"; \
-	  for bench in $(CROSSED_BENCHES); do grep -E "^\| [a-z]" build/signoff/crossed.sim.$$bench/spec/table.md | grep -v "^| Row"; done; \
-	  echo; echo "# FIGURES"; \
-	  for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
-	    log=build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log; \
-	    if [ -f $$log ]; then \
-	      echo "$$bench $$corner: $$(awk '/^[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]/ { printf "%s%s=%s", sep, $$1, $$3; sep = ", " }' $$log)"; \
-	    else echo "$$bench $$corner: no run log"; fi; \
-	  done; done; } > runs/crossed.txt
+	tclsh scripts/crossed.tcl runs/crossed.txt $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) build/crossed build/signoff "$(CROSSED)" "$(CROSSED_BENCHES)"
 
 # LONG WAKE-UP RECORD
 # Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and
@@ -114,7 +115,8 @@ wakeup-long: rtl
 
 # DATASHEET
 # RUN is the folder that a signoff run leaves. It records no commit or date,
-# so the caller gives both (COMMIT= and DATE=).
+# so the caller gives both (COMMIT= and DATE=). The results table is also
+# written into README.md, between its two marker lines.
 
 .PHONY: datasheet
 RUN ?= build/signoff/subvane
@@ -123,7 +125,7 @@ PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 datasheet: build/gds/rx_core.gds
-	tclsh scripts/datasheet.tcl $(RUN) $(RUN_CONFIG) "$(COMMIT)" "$(DATE)" doc/results.rst build/datasheet
+	tclsh scripts/datasheet.tcl $(RUN) $(RUN_CONFIG) "$(COMMIT)" "$(DATE)" doc/results.rst README.md build/datasheet
 	rm -f doc/images/gain.png doc/images/baseband.png doc/images/wakeup.png
 	gnuplot -c doc/plots.gp build/datasheet doc/images
 	$(PYTHON_EXE) scripts/render_layout.py build/gds/rx_core.gds $(LAYER_PROPERTIES) doc/images/rx_core_layout.png
