@@ -63,10 +63,11 @@ set wr_vecnames
 run
 
 * POWER, LAST 140 NS
-* The LO drive is what the four 50 ohm sources deliver into the pins.
+* The LO drive is the power that the four LO sources spend behind their
+* 50 ohm, which an on-chip LO would have to spend in its own drivers.
 let pdd = -i(VDD)*v(vdd)
 let pddlo = -i(VDDLO)*v(vdd)
-let pdrive = (v(lob0)*(v(lo0)-v(lob0))+v(lob90)*(v(lo90)-v(lob90))+v(lob180)*(v(lo180)-v(lob180))+v(lob270)*(v(lo270)-v(lob270)))/50
+let pdrive = (v(lo0)*(v(lo0)-v(lob0))+v(lo90)*(v(lo90)-v(lob90))+v(lo180)*(v(lo180)-v(lob180))+v(lo270)*(v(lo270)-v(lob270)))/50
 meas tran pcore avg pdd from=100n to=240n
 meas tran plo avg pddlo from=100n to=240n
 meas tran pin avg pdrive from=100n to=240n

@@ -53,6 +53,11 @@ CLQP oqp 0 2p
 CLQN oqn 0 2p
 CLREADY ready 0 10f
 
+* ngspice tightens its truncation tolerance to xtrtol whenever event-driven
+* instances are present, which doubled the time points of a running LO here.
+* The co-simulated sequencer's deck takes the same tolerance as every other.
+.options xtrtol=7
+
 .save v(en) v(ready) v(xip.clamp) v(xip.bias_en) v(oip) v(oin) v(oqp) v(oqn)
 .tran 100p {tstop}
 

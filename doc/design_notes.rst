@@ -313,3 +313,69 @@ Open points from the block runs
 - In power-down the TIA output stack leaks into the divider, and VCM sits
   10 to 16 mV low at the fast, hot crossings (``make crossed``). The
   common-mode loop recovers from it in under 312 ns.
+
+Precharge held back by the TIA's floating first stage
+-----------------------------------------------------
+
+The precharge divider pulls the clamped outputs to VCM through a 1 kohm
+tap. In its first block run the outputs came within 5 mV of their clamped
+level 217 ns after BIAS_EN at tt, with a tail of about 100 ns where the
+plan expected a time constant near 40 ns. The tail came from the TIAs,
+which are off while clamped. Their first-stage nodes float, the precharge
+step reaches them through the 2 pF Miller capacitors, and they then relax
+through the 50 kohm CMFB resistors, dragging the outputs back for hundreds of
+nanoseconds. Each first-stage node is now held at VSS by a small NMOS while
+the TIA is off, and the same run settles in 172 ns. Run: a copy of the
+model's settle deck with the clamp held for 30 counts, through ``signoff
+sim`` at the five corners, not kept.
+
+Clamp ties without gate drive from a high start
+-----------------------------------------------
+
+At ss_hot the outputs start at 1.03 V, where leakage of the TIA loads puts
+them with the clamp open. The NMOS ties to VCM and the pass switch then had
+only 0.55 V of gate drive. VCM sat at 0.53 V for 100 ns while the outputs
+crept down, and the outputs settled 394 ns after BIAS_EN. The ties and the
+pass switch are now transmission gates, and the same run settles in 350 ns,
+limited by the tap's 1 kohm against the charge on the outputs and mixer
+nodes (a time constant of about 66 ns at ss_hot). The TIA loop takes over
+once the clamp lets go, so the clamp need not wait for the precharge to
+finish. With CLAMP at count 10, 200 ns after BIAS_EN, the outputs settled
+241 to 283 ns after BIAS_EN over the five corners (ss_cold latest),
+against 280 to 324 ns with CLAMP at count 12. Runs: the same copy of the
+settle deck with the clamp released at counts 10, 12 and 30.
+
+Output common mode above VCM
+----------------------------
+
+The second stage's PMOS loads are a copy of the CMFB diode. A ratio of 6.75,
+meant to source the 270 uA that three times the first-stage load would sink,
+put the output common mode 43 mV above VCM at tt, so the second stage
+sinks less than that at its operating point. The original 5.4 left it
+8.4 mV above VCM at tt and 12.5 mV above at ff_hot. A ratio of 5.16
+(25.8 um) centres it. The startup bench, with the clamp released from both
+rails, reads the worst common-mode error over the five corners as 10.0 mV
+(ff_cold, above VCM) and 8.6 mV (ss_hot, below), against its 20 mV check.
+Runs: the settle deck copy at tt and ff_hot with each ratio, and
+``signoff sim signoff/subvane.toml startup`` at the five corners with 5.16.
+
+Wake-up runs twice as costly per nanosecond
+-------------------------------------------
+
+A nanosecond of running LO cost about twice as much CPU in the wakeup deck
+as in the receive deck. The step limit was not the cause: a 20 ns stretch of
+the receive deck took 7560 time points with a 5 ps limit and 7561 with none.
+Any XSPICE event-driven instance was. The same stretch with the co-simulated
+sequencer beside the receiver took 14336 points, and so did copies with a
+plain d_buffer in place of the sequencer, with the clock stopped, or with
+only a d_pulldown and a d_buffer joined to nothing analog. With a smooth LO
+instead of pulses the counts were 4838 without event-driven instances and
+13170 with them, so the LO's breakpoints are not the cause either. The
+steps showed why: without the instances they ran at the 5 ps limit (4.76 ps
+on average), and with them at 2.27 ps. ngspice replaces its truncation
+tolerance trtol by the option xtrtol whenever event-driven instances are
+present. With ``.options xtrtol=7``, the trtol of every other deck, the
+copy with the instances took 4838 points, exactly as many as the copy
+without them. The wakeup deck now sets it. Runs: copies of the receive deck
+cut to 20 and 40 ns, through ``signoff sim`` at tt, with ngspice's ``rusage``
+counts, not kept.

@@ -78,7 +78,7 @@ if shunt_ohms > 0
   reset
   op
   let built = -0.1/i(vrep3)
-  echo "shunt_length $&metres" > shunt.txt
+  echo "shunt_length $metres" > shunt.txt
   echo "shunt_ohms $&built" >> shunt.txt
 end
 
