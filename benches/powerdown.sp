@@ -33,12 +33,17 @@ RCLK clk_source clk 50
 VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 1.5u {vdd} 1.5002u 0)
 REN en_source en 50
 
-* NO RF, LO STATIC AT ITS IDLE LEVEL
+* NO RF, LO STOPPED HIGH, THEN LOW FROM 10 US
+* A stopped LO can rest in either state, and a pin held low leaks the most.
+VLO0   lo0   0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+VLO90  lo90  0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+VLO180 lo180 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+VLO270 lo270 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+RLO0   lo0   lob0   50
+RLO90  lo90  lob90  50
+RLO180 lo180 lob180 50
+RLO270 lo270 lob270 50
 RRF rf_in 0 50
-VLO0   lob0   0 {vdd}
-VLO90  lob90  0 {vdd}
-VLO180 lob180 0 {vdd}
-VLO270 lob270 0 {vdd}
 
 XIP rf_in lob0 lob90 lob180 lob270 clk en ready oip oin oqp oqn vdd vddlo 0 subvane_cells
 
@@ -50,20 +55,39 @@ CLIN oin 0 2p
 CLQP oqp 0 2p
 CLQN oqn 0 2p
 
-.save v(xip.clamp) v(xip.bias_en) v(ready) i(VDD) i(VDDLO)
-.tran 1n 2.5u
+* VCM falls about 65 mV as the IP powers down and the divider brings it back
+* with a time constant near 6 us at ff_hot, so the run is long enough for the
+* VCM check. A step of at most 20 ns keeps the idle stretches cheap.
+.save v(xip.clamp) v(xip.bias_en) v(ready) v(xip.xrx.vcm) i(VDD) i(VDDLO)
+.tran 1n 20u 0 20n
 
 .control
 run
 meas tran ready_awake_v find v(ready) at=1.45u
-meas tran idd avg i(VDD) from=2.3u to=2.5u
-meas tran iddlo avg i(VDDLO) from=2.3u to=2.5u
-let idd_ua = -(idd+iddlo)*1e6
-print idd_ua
-meas tran clamp find v(xip.clamp) at=2.5u
-meas tran bias_en find v(xip.bias_en) at=2.5u
+meas tran clamp find v(xip.clamp) at=20u
+meas tran bias_en find v(xip.bias_en) at=20u
+meas tran vcm avg v(xip.xrx.vcm) from=19u to=20u
 echo "ready_awake $&ready_awake_v" > levels.txt
 echo "clamp $&clamp" >> levels.txt
 echo "bias_en $&bias_en" >> levels.txt
+echo "vcm $&vcm" >> levels.txt
+
+* SUPPLY CURRENTS
+* Each state is read over the two halves of the last 1 us before the next
+* event, 7.5 us after power-down with the pins high and 9 us after they fall.
+let start = 9e-6
+foreach state high low
+  let middle = start + 0.5e-6
+  let stop = start + 1e-6
+  foreach supply vdd vddlo
+    meas tran first_{$state}_$supply avg i($supply) from=$&start to=$&middle
+    meas tran second_{$state}_$supply avg i($supply) from=$&middle to=$&stop
+    let first_ua = -first_{$state}_$supply*1e6
+    let second_ua = -second_{$state}_$supply*1e6
+    echo "{$state}_{$supply}_first_ua $&first_ua" >> levels.txt
+    echo "{$state}_{$supply}_second_ua $&second_ua" >> levels.txt
+  end
+  let start = 19e-6
+end
 .endc
 .end

@@ -382,6 +382,45 @@ proc measure::check_awake {ready vdd} {
     }
 }
 
+# VCM within 'band' of VDD/4 shows that the divider alone holds it in power-down.
+proc measure::check_vcm {vcm vdd band} {
+    if {![is_number $vcm]} {
+        error "no VCM reading in power-down (got '$vcm')"
+    }
+    set offset [expr {$vcm - $vdd / 4.0}]
+    if {abs($offset) > $band} {
+        error [format "vcm is at %.4f V in power-down, %+.1f mV from VDD/4" $vcm [expr {$offset * 1e3}]]
+    }
+}
+
+# Power-down current with the LO pins resting high and low, in uA, from each supply's
+# means over the two halves of the state's window. Halves that differ by more than
+# 'drift' of the state's current show a window that has not settled.
+proc measure::powerdown {values drift} {
+    set figures [dict create]
+    foreach state {high low} {
+        set first 0.0
+        set second 0.0
+        foreach supply {vdd vddlo} {
+            set supply_first [value $values ${state}_${supply}_first_ua]
+            set supply_second [value $values ${state}_${supply}_second_ua]
+            dict set figures idd_${state}_${supply}_ua [expr {($supply_first + $supply_second) / 2.0}]
+            set first [expr {$first + $supply_first}]
+            set second [expr {$second + $supply_second}]
+        }
+        set total [expr {($first + $second) / 2.0}]
+        if {$total <= 0} {
+            error [format "the supplies deliver %.4g uA with the LO pins %s, which is no power-down reading" $total $state]
+        }
+        if {abs($second - $first) > $drift * $total} {
+            error [format "with the LO pins %s the current moves from %.4f to %.4f uA within its window, so it has not settled" $state $first $second]
+        }
+        dict set figures idd_${state}_ua $total
+    }
+    dict set figures idd_ua [expr {max([dict get $figures idd_high_ua], [dict get $figures idd_low_ua])}]
+    return $figures
+}
+
 proc measure::index_before {times time} {
     set found -1
     for {set index 0} {$index < [llength $times]} {incr index} {
@@ -456,6 +495,9 @@ proc measure::post {bench} {
             set vdd [environment SIGNOFF_VDD]
             check_awake [value $values ready_awake] $vdd
             check_reset [value $values clamp] [value $values bias_en] $vdd
+            check_vcm [value $values vcm] $vdd 0.02
+            set figures [dict merge [powerdown $values 0.01] [dict create vcm_v [value $values vcm]]]
+            print $figures {idd_ua idd_high_ua idd_low_ua idd_high_vdd_ua idd_high_vddlo_ua idd_low_vdd_ua idd_low_vddlo_ua vcm_v}
         }
         default {
             error "no post for bench $bench"

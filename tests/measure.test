@@ -293,4 +293,71 @@ test awake-high {READY at the rail passes} -body {
     measure::check_awake 1.31 1.32
 } -result {}
 
+test vcm-inside {VCM 5 mV under VDD/4 passes} -body {
+    measure::check_vcm 0.325 1.32 0.02
+} -result {}
+
+test vcm-above {VCM just over the band above VDD/4 voids the run} -body {
+    measure::check_vcm 0.3505 1.32 0.02
+} -returnCodes error -match glob -result {vcm is at 0.3505 V in power-down, +20.5 mV from VDD/4}
+
+test vcm-below {VCM just over the band below VDD/4 voids the run} -body {
+    measure::check_vcm 0.3095 1.32 0.02
+} -returnCodes error -match glob -result {vcm is at 0.3095 V in power-down, -20.5 mV from VDD/4}
+
+test vcm-missing {no VCM reading voids the run} -body {
+    measure::check_vcm {} 1.32 0.02
+} -returnCodes error -match glob -result {no VCM reading*}
+
+test vcm-not-in-levels {a levels file without VCM voids the run} -body {
+    measure::value [dict create clamp 1.32 bias_en 0.0] vcm
+} -returnCodes error -match glob -result {no value vcm*}
+
+# Levels of a power-down run, each supply's two half-window means in uA.
+proc standby {high_vdd high_vddlo low_vdd low_vddlo {high_step 0.0} {low_step 0.0}} {
+    set values [dict create]
+    foreach state {high low} vdd [list $high_vdd $low_vdd] vddlo [list $high_vddlo $low_vddlo] \
+            step [list $high_step $low_step] {
+        dict set values ${state}_vdd_first_ua $vdd
+        dict set values ${state}_vdd_second_ua $vdd
+        dict set values ${state}_vddlo_first_ua [expr {$vddlo - $step / 2.0}]
+        dict set values ${state}_vddlo_second_ua [expr {$vddlo + $step / 2.0}]
+    }
+    return $values
+}
+
+test standby-low-worse {pins low leaking more sets the figure, with each supply apart} -body {
+    set figures [measure::powerdown [standby 3.2 0.8 3.1 1.2] 0.01]
+    list [near [dict get $figures idd_ua] 4.3 1e-9] [near [dict get $figures idd_high_ua] 4.0 1e-9] \
+        [near [dict get $figures idd_low_ua] 4.3 1e-9] [near [dict get $figures idd_high_vddlo_ua] 0.8 1e-9] \
+        [near [dict get $figures idd_low_vdd_ua] 3.1 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.2 1e-9]
+} -result {1 1 1 1 1 1}
+
+test standby-high-worse {pins high leaking more sets the figure} -body {
+    set figures [measure::powerdown [standby 3.1 1.2 3.2 0.8] 0.01]
+    list [near [dict get $figures idd_ua] 4.3 1e-9] [near [dict get $figures idd_high_ua] 4.3 1e-9] \
+        [near [dict get $figures idd_high_vdd_ua] 3.1 1e-9]
+} -result {1 1 1}
+
+test standby-halves {each state is the mean of its two halves} -body {
+    set figures [measure::powerdown [standby 3.0 1.0 3.0 1.0 0.02 -0.03] 0.01]
+    list [near [dict get $figures idd_high_ua] 4.0 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.0 1e-9]
+} -result {1 1}
+
+test standby-unsettled {a window whose halves differ by 2% voids the run} -body {
+    measure::powerdown [standby 3.0 1.0 3.0 1.0 0.08] 0.01
+} -returnCodes error -match glob -result {with the LO pins high the current moves from 3.9600 to 4.0400 uA*}
+
+test standby-falling {a falling current is as unsettled as a rising one} -body {
+    measure::powerdown [standby 3.0 1.0 3.0 1.0 0.0 -0.08] 0.01
+} -returnCodes error -match glob -result {with the LO pins low the current moves from 4.0400 to 3.9600 uA*}
+
+test standby-negative {a supply that takes current back voids the run} -body {
+    measure::powerdown [standby 3.0 1.0 -3.0 1.0] 0.01
+} -returnCodes error -match glob -result {the supplies deliver -2 uA with the LO pins low*}
+
+test standby-missing {a state without its VDDLO reading voids the run} -body {
+    measure::powerdown [dict remove [standby 3.0 1.0 3.0 1.0] low_vddlo_second_ua] 0.01
+} -returnCodes error -match glob -result {no value low_vddlo_second_ua*}
+
 cleanupTests
