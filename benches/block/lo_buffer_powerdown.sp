@@ -13,11 +13,11 @@ VCM vcm 0 {vcm}
 * from the active state rather than from an operating point.
 VEN en 0 pwl 0 {vdd} 2n {vdd} 2.1n 0
 
-* LO PINS HELD HIGH
-VLO0 lo0 0 {vdd}
-VLO90 lo90 0 {vdd}
-VLO180 lo180 0 {vdd}
-VLO270 lo270 0 {vdd}
+* LO PINS HIGH, THEN LOW FROM 6 US
+VLO0 lo0 0 pwl 0 {vdd} 6u {vdd} 6.001u 0
+VLO90 lo90 0 pwl 0 {vdd} 6u {vdd} 6.001u 0
+VLO180 lo180 0 pwl 0 {vdd} 6u {vdd} 6.001u 0
+VLO270 lo270 0 pwl 0 {vdd} 6u {vdd} 6.001u 0
 RLO0 lo0 lob0 50
 RLO90 lo90 lob90 50
 RLO180 lo180 lob180 50
@@ -46,16 +46,24 @@ RBB270 bb270 vcm 20
 
 .control
 save i(vddlo) i(ven) g0 xb0.vs
-tran 10p 200n 0 1n
-meas tran idd_avg avg i(vddlo) from=150n to=200n
-meas tran ien_avg avg i(ven) from=150n to=200n
-meas tran gate_max max v(g0) from=150n to=200n
-meas tran header_node avg v(xb0.vs) from=150n to=200n
-let idd_ua = -idd_avg*1e6
-let en_pin_ua = -ien_avg*1e6
-let gate_max_v = gate_max
-let header_node_v = header_node
-print idd_ua en_pin_ua gate_max_v header_node_v
+
+* With the pins high the header holds only a few tens of mV, so its drain
+* falls slowly through leakage and takes about 3 us to settle at ff_hot.
+tran 10p 9u 0 10n
+let start = 5e-6
+foreach state high low
+  let stop = start + 1e-6
+  meas tran supply_$state avg i(vddlo) from=$&start to=$&stop
+  meas tran enable_$state avg i(ven) from=$&start to=$&stop
+  meas tran gate_$state max v(g0) from=$&start to=$&stop
+  meas tran header_$state avg v(xb0.vs) from=$&start to=$&stop
+  let idd_{$state}_ua = -supply_$state*1e6
+  let en_pin_{$state}_ua = -enable_$state*1e6
+  let gate_max_{$state}_v = gate_$state
+  let header_node_{$state}_v = header_$state
+  print idd_{$state}_ua en_pin_{$state}_ua gate_max_{$state}_v header_node_{$state}_v
+  let start = 8e-6
+end
 .endc
 
 .end
