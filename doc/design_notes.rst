@@ -313,3 +313,121 @@ Open points from the block runs
 - In power-down the TIA output stack leaks into the divider, and VCM sits
   10 to 16 mV low at the fast, hot crossings (``make crossed``). The
   common-mode loop recovers from it in under 312 ns.
+
+LO buffer header at the full supply with its LO pin low
+-------------------------------------------------------
+
+A stopped LO can rest with its LOB pins low. In power-down each buffer's
+pull-up then joins the header's drain to the switch gate, which the gate
+hold keeps at VSS, so the header holds the whole supply instead of a few
+tens of mV. With the powerdown bench reading both resting states, the IP drew
+10.47 uA at ff_hot with the pins low, over the 10 uA row, and 4.70 uA with
+them high.
+
+A 0.13 um PMOS at ff_hot with its gate at its source and 1.32 V across leaks
+6.6 nA per um. Longer devices leak much less for the conduction that they
+lose. Per unit of on-current at ss_cold with 20 mV across, the leakage is
+0.35 of the 0.13 um figure at 0.2 um, 0.27 at 0.3 um and 0.25 at 0.4 um. Two
+0.3 um devices in series leak half as much as one and conduct half as much,
+so a stack gains nothing once the device is long.
+
+The header is now 320 um at 0.3 um, with a 4.8 pF reservoir in place of
+2.4 pF. Matching the old on-resistance would have taken 640 um. With the
+320 um header and the old reservoir the switch gate stayed on 2.2 ps less
+at ss_cold (32.21 against 34.37 ps in the block bench), and the larger
+reservoir more than recovers it. On the extracted core the on-time grew by
+3.7 ps, against 0.3 ps in the block bench. The reservoir is one cap_cmim of
+56.6 um square, so the buffer keeps its instance count and the iq bench's
+mismatch samples draw the same values as before. On wake-up the larger
+header gate still lets VS reach 99% of VDD within 3.3 ns of EN at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Power-down, pins low (VDD + VDDLO)
+     - 10.474 uA (3.209 + 7.265)
+     - 4.397 uA (3.209 + 1.188)
+     - powerdown, ff_hot
+   * - Power-down, pins high (VDD + VDDLO)
+     - 4.701 uA (3.229 + 1.472)
+     - 4.009 uA (3.229 + 0.781)
+     - powerdown, ff_hot
+   * - VCM in power-down
+     - 0.3172 V
+     - 0.3171 V
+     - powerdown, ff_hot
+   * - Gate on-time
+     - 26.46 ps
+     - 30.11 ps
+     - receive, ss_cold
+   * - Conversion gain
+     - 26.488 dB
+     - 26.493 dB
+     - receive, ss_cold
+   * - Gate on-time, block
+     - 34.37 ps
+     - 34.67 ps
+     - lo_buffer_pulse, ss_cold
+   * - LO pin load
+     - 195.02 fF
+     - 195.04 fF
+     - lo_buffer_pulse, ff_cold
+   * - LO skew, no mismatch
+     - -0.0823 deg
+     - -0.0828 deg
+     - iq, ss_cold, no samples
+   * - I/Q phase, worst of 30 samples
+     - 0.820 deg (sample 26)
+     - 0.846 deg (sample 26)
+     - iq, ss_cold
+
+The worst I/Q sample moved by 0.026 degree. Over the 30 samples the skew's
+sigma went from 0.274 to 0.275 degree and its mean from -0.133 to -0.134
+degree, and the samples moved by 0.016 degree rms. In the block bench a 2%
+stronger pull-up or pull-down in one buffer moves the skew by the same
+amount before and after, within 0.002 degree, so the new header adds no
+sensitivity to the buffer's mismatch. Runs: ``signoff sim
+signoff/subvane.toml BENCH --corner CORNER`` for each row, with the old
+buffer on commit 5de6d94 and with the new one, the receive bench on the
+extracted core, the iq bench with ``--samples 0`` and with its 30 samples.
+The leakage and on-current figures come from a DC deck of single 10 um
+devices, and the 32.21 ps from a copy of the block bench, neither kept.
+
+Power-down readings taken before they settled
+---------------------------------------------
+
+With the LO pins high the header holds only tens of mV, so its drain and the
+reservoir settle through leakage alone. The LO buffer block bench read the
+supply 200 ns after power-down and gave 1.20 uA at ff_hot with the old
+buffer, against 1.47 uA once settled. It now reads each state over a
+settled 1 us window.
+
+A 20 us copy of the powerdown bench at ff_hot with the new header (its
+reservoir then two 2.4 pF units), the pins high until 12 us, showed how long
+each reading takes:
+
+- VDDLO with the pins high read 0.723 uA 1 us after EN fell, 0.775 uA after
+  2.5 us and 0.7808 uA from 5.5 us on.
+- VDDLO with the pins low read 1.196 uA 1 us after the pins fell and
+  1.1881 uA from 4 us on.
+- VCM fell from 0.330 to 0.262 V in about 250 ns after EN fell and climbed
+  back with a time constant near 6 us, to 0.304 V at 10 us and 0.3175 V at
+  20 us. The VDD current fell with it, from 3.2305 uA at 9 us to
+  3.2088 uA at 20 us.
+
+The bench therefore reads the pins-high state from 9 to 10 us, 7.5 us after
+EN falls, moves the pins low at 10 us, and reads that state and VCM from 19
+to 20 us. Its post voids a state whose two half-window means differ by more
+than 1%. In the bench's run with the new buffer they differed by 0.05% with
+the pins high and 0.01% with them low, and the VDD current still falls by
+about 0.1% per us in the first window, which leaves that reading slightly
+high. With a 20 ns step limit the bench took 224 to 258 s of CPU at ff_hot
+in three runs on a shared machine, against 287 s for the old 2.5 us run with
+its 1 ns limit. The cause of the VCM drop at power-down entry was not
+traced. Runs: ``signoff sim signoff/subvane.toml powerdown
+--corner ff_hot``, ``signoff sim runs/crossed.toml block_lo_buffer_powerdown
+--corner ff_hot``, and the 20 us copy, not kept.
