@@ -11,8 +11,8 @@ Subvane wake-up from EN, whole IP with the co-simulated sequencer, no RF
 
 .param flo=5.25e9 period={1/flo} edge=20p
 .param en_rise=60n
-.param lo_start=280n
-.param tstop=0.70u
+.param lo_start=297n
+.param tstop=0.652u
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -29,9 +29,9 @@ VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 {en_rise} 0 {en_rise+0.2n} {vdd})
 REN en_source en 50
 
 * NO RF, LO FROM SHORTLY BEFORE CLAMP FALLS
-* BIAS_EN rises about 45 ns after EN, CLAMP falls 200 ns later and READY
-* 480 ns later, so the run ends about 115 ns after READY with the
-* final-value window.
+* BIAS_EN rises about 47 ns after EN, CLAMP falls 200 ns later and READY
+* 440 ns later, so the run ends 105 ns after READY with the final-value
+* window.
 RRF rf_in 0 50
 VLO0   lo0   0 pulse({vdd} 0 {lo_start+0.25*period} {edge} {edge} {period/4-edge} {period})
 VLO90  lo90  0 pulse({vdd} 0 {lo_start+0.50*period} {edge} {edge} {period/4-edge} {period})
@@ -56,7 +56,9 @@ CLREADY ready 0 10f
 * ngspice tightens its truncation tolerance to xtrtol whenever event-driven
 * instances are present, which doubled the time points of a running LO here.
 * The co-simulated sequencer's deck takes the same tolerance as every other.
-.options xtrtol=7
+* Trapezoidal integration keeps the slowest corner's run inside its time
+* budget and gave the same settling as gear at ss_cold and ff_cold.
+.options xtrtol=7 method=trap
 
 .save v(en) v(ready) v(xip.clamp) v(xip.bias_en) v(oip) v(oin) v(oqp) v(oqn)
 .tran 100p {tstop}

@@ -115,16 +115,20 @@ Wake-up and power-down
 ----------------------
 
 While EN is low, BIAS_EN and LNA_EN are low and CLAMP is high. The bias,
-the LNA, the TIAs and the LO buffers are off, the LO buffers' supply header
-is open and pull-downs hold every switch gate low. Each output pair is
-shorted and held at VCM (VDD/4) by an rhigh divider. The LO must be static and the clock may be stopped. EN must
-be held low until VDD has reached 1.08 V, so that the sequencer starts from
-its reset state.
+the LNA, the TIAs, the precharge divider and the LO buffers are off, the LO
+buffers' supply header is open and pull-downs hold every switch gate low.
+Each output pair is shorted and held at VCM (VDD/4) by an rhigh divider. The
+LO must be static, with its pins at either level, and the clock may be
+stopped. EN must be held low until VDD has reached 1.08 V, so that the
+sequencer starts from its reset state.
 
 When EN rises, the sequencer synchronises it in two flip-flops and counts
-clock periods. The times below are those of the wakeup testbench. They
-depend on the phase of EN against the clock and can differ by up to one
-period (20 ns).
+clock periods. BIAS_EN starts the bias and a precharge divider of about
+5.3 kohm, whose tap (about 1 kohm) pulls the clamped outputs to VCM. The
+precharge stays on while the receiver runs, where it draws about 0.23 mA
+at tt.
+The times below are those of the wakeup testbench. They depend on the phase
+of EN against the clock and can differ by up to one period (20 ns).
 
 .. list-table::
    :header-rows: 1
@@ -133,26 +137,27 @@ period (20 ns).
      - Event
      - After EN
    * - 0
-     - BIAS_EN rises, the bias starts
-     - 45 ns
+     - BIAS_EN rises, the bias and the precharge start
+     - 47 ns
    * - 8
      - LNA_EN rises, the LNA and the LO buffers start
-     - 205 ns
-   * - 16
+     - 207 ns
+   * - 10
      - CLAMP falls, the outputs are released and the TIAs start
-     - 365 ns
-   * - 40
+     - 247 ns
+   * - 22
      - READY rises and the count stops
-     - 845 ns
+     - 487 ns
 
 EN falling resets the sequencer without waiting for a clock edge, so the
 receiver returns to power-down at once.
 
-Note that the wakeup testbench starts deeper than a receiver that has been
-in power-down for a long time. Its operating point has CLAMP low, and the
-40 ns reset pulse leaves the outputs near 45 mV instead of at VCM when
-CLAMP falls (see the wake-up plot), so its wake-up figure is conservative.
-The real-number model settles from the clamped level, and sooner.
+The wakeup testbench starts from its operating point, where the
+co-simulated sequencer's outputs are all low, so the clamp is open and the
+outputs sit where leakage puts them (up to about 1.03 V at ss_hot). A
+receiver that has been in power-down for a long time starts from VCM, and
+one woken soon after power-up starts like the testbench. READY leaves at
+least 150 ns after the latest settling of the testbench at every corner.
 
 How the figures were taken
 --------------------------

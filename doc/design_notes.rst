@@ -284,18 +284,11 @@ fitted from 140 ns, which gave 28.197 and 27.380 dB against 28.205 and
 Open points from the block runs
 -------------------------------
 
-- The model's settling after CLAMP falls comes from a TIA block run with the
-  LO stopped that starts from the clamped outputs (58 to 121 ns over the
-  corners). The wakeup bench settles about 330 ns after CLAMP falls at
-  ss_hot, partly because its outputs start far below VCM: the co-simulated
-  sequencer's outputs are all low at the operating point, so CLAMP is low
-  there, and the 40 ns reset pulse leaves the outputs at 44 to 49 mV at tt when
-  CLAMP falls, against about 0.3 V final. The transistor figure is therefore
-  the conservative one, and the model's wake-up is optimistic. Runs: the
-  model_offset bench through ``make model-params`` on commit ebb9755 for the
-  settling times, the wakeup bench at ss_hot in the CI run of commit 23d3684
-  for the 330 ns (0.847 us less its 154.8 ns READY margin, less the 365 ns
-  from EN to CLAMP falling), and its run at tt there for the output levels.
+- The model's settling after CLAMP falls came from a TIA block run with the
+  LO stopped that started from the clamped outputs, while the wakeup bench
+  started from outputs left where leakage puts them. The model's block run
+  now starts from the same deepest state as the wakeup bench and goes
+  through the precharge (see the wake-up counts below).
 - With the sequencer as the kit's cells, the powerdown bench adds about
   0.83 uA at ff_hot (4.75 uA against 3.92 uA with the co-simulated
   sequencer), against the 0.2 uA first budgeted for the cells. The total is
@@ -497,3 +490,19 @@ its 1 ns limit. The cause of the VCM drop at power-down entry was not
 traced. Runs: ``signoff sim signoff/subvane.toml powerdown
 --corner ff_hot``, ``signoff sim runs/crossed.toml block_lo_buffer_powerdown
 --corner ff_hot``, and the 20 us copy, not kept.
+
+Wake-up counts with the precharge
+---------------------------------
+
+CLAMP falls at count 10, 200 ns after BIAS_EN, and READY rises at count
+22. With READY at count 24 the wakeup bench's outputs settled 0.293 us
+(ff_hot) to 0.334 us (ss_cold) after EN, so READY at count 22, 0.487 us
+after EN, leaves 152.8 ns at ss_cold and 173.9 ns at tt, against the 150 ns
+that the plan asks for. The wake-up figure is READY itself, 0.487 us at
+every corner, against 0.847 us before the precharge, and the running LO in
+each run fell from 620 to 355 ns. The sequencer testbench's READY check on
+the model, whose settle block run now starts from the same state, gives
+156 ns (ss_cold) to 199 ns (ff_hot) with the same counts, within 8 ns of the
+transistors wherever both were run. Runs: ``signoff sim
+signoff/subvane.toml wakeup`` at the five corners with READY at count 24,
+and at tt with count 22, then ``make model-params`` and ``make sequencer``.

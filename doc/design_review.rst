@@ -8,8 +8,8 @@ do not exist yet are on ``signoff/pending``.
 
 Rows DR15 onwards come from a third round, which read the built design, the
 CI run of commit 23d3684 and the plan for the divider, the trim and the
-faster wake-up. They are drafts. Their fixes are planned, not yet built,
-and each names the run that will cover it.
+faster wake-up. Their fixes are built, except DR20, which waits for the
+offset trim.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +192,8 @@ and each names the run that will cover it.
        wakeup runs are the costliest in CI.
      - medium
      - A precharge divider switched by BIAS_EN, CLAMP at count 10 and READY
-       near count 24, from the same deepest start. The model's wake-up
-       block run starts from that state too.
+       at count 22, from the same deepest start. The model's wake-up block
+       run starts from that state too.
      - wakeup and ready_after_settle at every corner in the CI run, and the
        model's wake-up block run.
    * - DR19
@@ -242,7 +242,7 @@ and each names the run that will cover it.
        less than 150 ns after settling at ss_hot.
      - medium
      - rppd segments, LNA_EN at count 8, CLAMP at count 10, READY_COUNT
-       from the measured settling plus 150 ns (about 24), and a target of
+       from the measured settling plus 150 ns (22), and a target of
        0.6 us with 0.5 us as the goal.
      - wakeup and ready_after_settle at every corner in the CI run.
    * - DR26
@@ -256,6 +256,9 @@ and each names the run that will cover it.
      - receive_div drives subvane_rx with static enables, the trim takes
        four operating points, the TIA coefficient comes from a short run
        with an equivalent shunt, the LO leakage is a make target, and the
-       budget is rebuilt item by item.
+       budget is rebuilt item by item. The wakeup deck's extra cost was
+       traced to ngspice's tighter truncation tolerance (xtrtol) with
+       event-driven instances, and the deck now sets it to the common
+       trtol.
      - The run times in the README from the CI run, and the run-cost row
        on ``signoff/pending`` while the run misses its budget.

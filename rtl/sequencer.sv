@@ -4,7 +4,7 @@
 module sequencer #(
     parameter int LNA_COUNT   = 8,
     parameter int CLAMP_COUNT = 10,
-    parameter int READY_COUNT = 24
+    parameter int READY_COUNT = 22
 ) (
     input  logic CLK,
     input  logic EN,
