@@ -14,8 +14,8 @@ Subvane start-up: bias after an EN edge and after a supply ramp, TIA common mode
 .subckt rx_start EN CLAMP OIP OIN OQP OQN VCM LNA_BIAS LNA_LOAD TIA_I_BIAS TIA_I_LOAD TIA_Q_BIAS TIA_Q_LOAD VDD
 RRF rf_in 0 50
 XPAD rf_in 0 cparasitic c=80f
-XLG rf_in in coil l=2.0n
-XLS src 0 coil l=0.7n
+XLG rf_in in coil l=2.7n
+XLS src 0 coil l=0.5n
 XLD VDD lna_out coil l=2.5n
 XLNA in src lna_out rf LNA_LOAD EN VDD 0 lna
 XLO0   VDD g0   EN VDD 0 lo_buffer

@@ -31,8 +31,8 @@ RLO270 lo270 lob270 50
 * out to a probe.
 RRF rf_in 0 50
 XPAD rf_in 0 cparasitic c=80f
-XLG rf_in in coil l=2.0n
-XLS src 0 coil l=0.7n
+XLG rf_in in coil l=2.7n
+XLS src 0 coil l=0.5n
 XLD vdd lna_out coil l=2.5n
 XLNA in src lna_out rf iref_lna lna_en vdd 0 lna
 XLO0   lob0   g0   lna_en vddlo 0 lo_buffer

@@ -2,8 +2,8 @@
 
 * RF INPUT
 XPAD RF_IN VSS cparasitic c=80f    ; pad and wiring estimate, the pad model has none
-XLG RF_IN IN coil l=2.0n           ; gate coil, input match
-XLS SRC VSS coil l=0.7n            ; degeneration
+XLG RF_IN IN coil l=2.7n           ; gate coil, input match
+XLS SRC VSS coil l=0.5n            ; degeneration
 XLD VDD LNA_OUT coil l=2.5n        ; drain load
 XLNA IN SRC LNA_OUT RF IREF_LNA LNA_EN VDD VSS lna
 

@@ -12,8 +12,8 @@ IREF vdd iref pwl(0 50u 100n 50u 100.1n 0)
 * SOURCE, PAD AND COILS
 RS rf_in 0 50
 XPAD rf_in 0 cparasitic c=80f
-XLG rf_in in coil l=2.0n
-XLS src 0 coil l=0.7n
+XLG rf_in in coil l=2.7n
+XLS src 0 coil l=0.5n
 XLD vdd out coil l=2.5n
 
 XLNA in src out rf iref en vdd 0 lna

@@ -11,8 +11,8 @@ IREF vdd iref 50u
 VSRC emf 0 dc 0 ac 1
 RS emf rf_in 50
 XPAD rf_in 0 cparasitic c=80f
-XLG rf_in in coil l=2.0n
-XLS src 0 coil l=0.7n
+XLG rf_in in coil l=2.7n
+XLS src 0 coil l=0.5n
 XLD vdd out coil l=2.5n
 
 XLNA in src out rf iref en vdd 0 lna

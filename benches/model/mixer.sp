@@ -30,8 +30,8 @@ RLO270 lo270 lob270 50
 * Wired as subvane_rx wires it, with a sense source between the coupling
 * capacitor and the mixer.
 XPAD rf_in 0 cparasitic c=80f
-XLG rf_in in coil l=2.0n
-XLS src 0 coil l=0.7n
+XLG rf_in in coil l=2.7n
+XLS src 0 coil l=0.5n
 XLD vdd lna_out coil l=2.5n
 XLNA in src lna_out rf_lna iref_lna lna_en vdd 0 lna
 VSENSE rf_lna rf 0
