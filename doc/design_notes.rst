@@ -313,3 +313,62 @@ Open points from the block runs
 - In power-down the TIA output stack leaks into the divider, and VCM sits
   10 to 16 mV low at the fast, hot crossings (``make crossed``). The
   common-mode loop recovers from it in under 312 ns.
+
+LNA on the kit's RF MOS
+-----------------------
+
+With rfmode=1 on M1 and M2 and nothing else changed, ``lna_noise`` missed
+the 4 dB row at ss_hot and ff_hot. A copy of the deck that prints ngspice's
+noise contributions showed where the rise came from. At ss_hot, in units of
+the source's noise at 290 K, M1's channel gave 0.65, its gate resistance
+0.55, its bulk network 0.34, the on mixer switch 0.30 and Lg 0.15. In the
+kit's RF model the gate resistance is RGO (40 ohm) plus a sheet term that is
+under 1 ohm here, and RGO is per instance, so more fingers never lower it.
+The bulk and well resistors are each 0.002 ohm m over the finger width (500 ohm
+at 4 um), also per instance. Both fall only with m, as parallel RF cells.
+
+We made four attempts, each run at the five corners:
+
+======= ================= ================= ============================= ==== ====== ======= ====== ======= ===== =====
+Attempt M1                M2                Match and mirror              tt   ss_hot ss_cold ff_hot ff_cold S11   tt mA
+======= ================= ================= ============================= ==== ====== ======= ====== ======= ===== =====
+1       120 um, ng 30     96 um, ng 24      384 fF, 2.0 nH, 0.7 nH, 1:120 3.95 5.53   3.75    4.28   2.88    -12.8 6.53
+2       4 x (30 um, ng 4) 4 x (24 um, ng 4) as 1                          2.56 4.03   2.50    2.80   1.69    -11.9 7.26
+3       6 x (20 um, ng 4) 4 x (60 um, ng 6) as 1, but 1:133               2.35 3.60   2.20    2.57   1.56    -11.4 7.84
+4       6 x (20 um, ng 4) 4 x (60 um, ng 6) 256 fF, 2.7 nH, 0.5 nH, 1:120 1.98 2.95   1.79    2.24   1.37    -14.7 7.32
+======= ================= ================= ============================= ==== ====== ======= ====== ======= ===== =====
+
+The noise figures and S11 are in dB, S11 is the worst over the band and
+corners (at ff_cold every time), and the match is CEX, Lg and Ls.
+
+- Attempt 2 cut M1's gate resistance to 10 ohm and its bulk network by
+  7.5, but ss_hot still missed. A larger mirror ratio on it (1:133, 1:150)
+  left ss_hot at 4.00 dB, because M1 had only about 0.31 V of VDS there
+  and sat near the edge of saturation.
+- Attempt 3 widened the cascode, which lowers its VGS and gave M1 0.43 V of
+  VDS at ss_hot, and cut the switch's share there from 0.27 to 0.20. It met
+  the row, with S11 close to its own.
+- Attempt 4 is kept. A smaller CEX raises the input stage's effective fT, so
+  M1's channel noise is referred to the input with less gain lost in the
+  extra capacitance. Lg 2.7 nH brings the resonance back to 5.25 GHz, Ls
+  0.5 nH sets the real part, and the mirror went back to 1:120. At ss_hot
+  M1's channel now gives 0.33, Lg 0.20, M2's channel 0.08, the switch 0.07,
+  M1's gate resistance 0.06 and its bulk network 0.04.
+
+M1's six cells share one mismatch draw (m), which does not matter for a
+single-ended input device. Every bench that copies the receiver's input
+network (the model's LNA and mixer benches, tia_loop, startup and the LNA
+block benches) took the new Lg and Ls. The LNA draws 7.3 mA at tt and
+5.8 mA at ss_hot from the beta multiplier. The receive bench on the
+extracted core reads 30.51 dB of gain at tt and 29.18 dB at ss_cold (28.21
+and 26.49 dB before), and 17.52 mW at tt against the 21 mW row. The gain
+rose with the stage's transconductance, and the model's IIP3 will fall with
+it.
+
+Runs: attempts 1 and 4 through ``signoff sim signoff/subvane.toml
+lna_noise`` and ``s11`` at the five corners, attempt 4 on commit 21b28c8.
+Attempts 2 and 3 and the contributions come from copies of the same decks
+with the LNA's sizes as parameters, not kept, which gave the sign-off
+figures of attempt 1 to every printed digit. The currents are the operating
+points of those decks. Gain and power come from ``signoff sim
+signoff/subvane.toml receive --corner tt,ss_cold`` on commit 21b28c8.
