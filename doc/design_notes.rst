@@ -362,8 +362,9 @@ block benches) took the new Lg and Ls. The LNA draws 7.3 mA at tt and
 5.8 mA at ss_hot from the beta multiplier. The receive bench on the
 extracted core reads 30.51 dB of gain at tt and 29.18 dB at ss_cold (28.21
 and 26.49 dB before), and 17.52 mW at tt against the 21 mW row. The gain
-rose with the stage's transconductance, and the model's IIP3 will fall with
-it.
+rose with the stage's transconductance. The model bench was not rerun, so
+its IIP3 for this LNA is not known (-8.54 dBm at ss_hot before), and it
+will fall as the gain rose.
 
 Runs: attempts 1 and 4 through ``signoff sim signoff/subvane.toml
 lna_noise`` and ``s11`` at the five corners, attempt 4 on commit 21b28c8.
@@ -372,3 +373,24 @@ with the LNA's sizes as parameters, not kept, which gave the sign-off
 figures of attempt 1 to every printed digit. The currents are the operating
 points of those decks. Gain and power come from ``signoff sim
 signoff/subvane.toml receive --corner tt,ss_cold`` on commit 21b28c8.
+
+RF MOS on the mixer switches
+----------------------------
+
+With rfmode=1 on the eight switches of the rx_core schematic, the receive
+bench moved by less than 0.2 dB, so the switches keep the default model.
+The extracted netlist comes from the layout and was not changed.
+
+======= ============= ============= ================== ==================
+Corner  Gain, default Gain, rfmode  gate_on_ps, default gate_on_ps, rfmode
+======= ============= ============= ================== ==================
+tt      30.368 dB     30.342 dB     54.04              51.42
+ss_cold 29.015 dB     28.848 dB     33.48              33.60
+======= ============= ============= ================== ==================
+
+The gate time is read on the gate net, outside the model's gate
+resistance. Each run with the RF switches took about 66 CPU minutes against
+about 22, mostly in the non-quasi-static model. Runs: ``signoff sim
+signoff/subvane.toml receive --corner tt,ss_cold --schematic`` on commit
+5511586, and the same on a scratch copy of the cells with rfmode=1 on
+XS0A to XS270B, not kept.
