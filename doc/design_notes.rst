@@ -381,14 +381,14 @@ With rfmode=1 on the eight switches of the rx_core schematic, the receive
 bench moved by less than 0.2 dB, so the switches keep the default model.
 The extracted netlist comes from the layout and was not changed.
 
-======= ============= ============= ================== ==================
-Corner  Gain, default Gain, rfmode  gate_on_ps, default gate_on_ps, rfmode
-======= ============= ============= ================== ==================
-tt      30.368 dB     30.342 dB     54.04              51.42
-ss_cold 29.015 dB     28.848 dB     33.48              33.60
-======= ============= ============= ================== ==================
+======= ============= ============= ================ ===============
+Corner  Gain, default Gain, rfmode  Gate on, default Gate on, rfmode
+======= ============= ============= ================ ===============
+tt      30.368 dB     30.342 dB     54.04 ps         51.42 ps
+ss_cold 29.015 dB     28.848 dB     33.48 ps         33.60 ps
+======= ============= ============= ================ ===============
 
-The gate time is read on the gate net, outside the model's gate
+The gate time (gate_on_ps) is read on the gate net, outside the model's gate
 resistance. Each run with the RF switches took about 66 CPU minutes against
 about 22, mostly in the non-quasi-static model. Runs: ``signoff sim
 signoff/subvane.toml receive --corner tt,ss_cold --schematic`` on commit
