@@ -9,8 +9,10 @@ passive NMOS mixer. Each channel's mixer outputs drive the virtual ground of
 a two-stage Miller TIA, whose rsil and cap_cmim feedback converts the
 baseband current to a voltage and sets the single baseband pole near 10 MHz.
 A beta-multiplier bias feeds the LNA and both TIAs, an rhigh divider and
-clamp hold the outputs in power-down, and a SystemVerilog sequencer releases
-the blocks in turn after EN and then raises READY.
+clamp hold the outputs in power-down, a precharge divider pulls them to VCM
+as the receiver wakes, and a SystemVerilog sequencer releases the blocks in
+turn after EN and then raises READY. The LNA's input device and cascode are
+the kit's RF MOS (rfmode=1).
 
 Pins
 ----

@@ -1,6 +1,6 @@
 # Subvane
 
-Subvane is a 5.25 GHz direct-conversion receiver front end in IHP SG13G2, from the antenna pin to I/Q baseband, for a wireless-sensor chip that sleeps between packets. It is a current-mode passive-mixer receiver: an inductively degenerated cascode LNA drives a four-phase 25% NMOS mixer through a cap_cmim coupling capacitor, and each channel's mixer outputs feed the virtual ground of a two-stage Miller TIA whose rsil and cap_cmim feedback sets the baseband pole near 10 MHz. A beta-multiplier bias, an output clamp for power-down and a SystemVerilog wake-up sequencer complete the IP. It runs from 1.08 to 1.32 V between -40 and 105 C, with sg13_lv MOS only.
+Subvane is a 5.25 GHz direct-conversion receiver front end in IHP SG13G2, from the antenna pin to I/Q baseband, for a wireless-sensor chip that sleeps between packets. It is a current-mode passive-mixer receiver: an inductively degenerated cascode LNA on the kit's RF MOS drives a four-phase 25% NMOS mixer through a cap_cmim coupling capacitor, and each channel's mixer outputs feed the virtual ground of a two-stage Miller TIA whose rsil and cap_cmim feedback sets the baseband pole near 10 MHz. A beta-multiplier bias, an output clamp for power-down with a precharge for a fast wake-up, and a SystemVerilog wake-up sequencer complete the IP. It runs from 1.08 to 1.32 V between -40 and 105 C, with sg13_lv MOS only.
 
 ```
              Lg coil            LNA_D        Ld coil to VDD
@@ -14,7 +14,8 @@ RF_IN --pad--/\/\--[Cdc]--+--[M1 cascode]--+----------------+
   LOB_270 -[lo_buffer]- switch 270 --> Q- /-- TIA Q --> OUT_QP, OUT_QN
 
   EN, CLK --> sequencer --> BIAS_EN, LNA_EN, CLAMP, READY
-  bias (beta multiplier) --> LNA, TIA I, TIA Q      clamp (rhigh divider) --> VCM, output short
+  bias (beta multiplier) --> LNA, TIA I, TIA Q
+  clamp (rhigh divider, precharge divider on BIAS_EN) --> VCM, output short
 ```
 
 The datasheet, with pins, operating conditions, the wake-up sequence, results over the corners and plots, is [doc/datasheet.rst](doc/datasheet.rst).
