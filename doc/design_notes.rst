@@ -587,3 +587,24 @@ about 22, mostly in the non-quasi-static model. Runs: ``signoff sim
 signoff/subvane.toml receive --corner tt,ss_cold --schematic`` on commit
 5511586, and the same on a scratch copy of the cells with rfmode=1 on
 XS0A to XS270B, not kept.
+
+Wakeup runs over the time limit on a slower machine
+---------------------------------------------------
+
+On this session's machine a 20 ns stretch of the receive deck took about
+twice the CPU time of the machine that ran the CI of commit 23d3684, with the
+same number of time points. With xtrtol at 7 and READY at count 24, the
+wakeup runs took 25 minutes (ss_cold) to 35 minutes (ff_cold) of wall time
+with eight runs sharing the cores, over the 25-minute limit for one run.
+READY at count 22, a final-value window of 105 ns and the LO from 10 ns
+before CLAMP falls cut the running LO from 420 to 355 ns, and the tt run then
+took 19 minutes, while the ff_cold run had not finished after 24 minutes of
+CPU. The wakeup deck now integrates with the trapezoidal rule. Against gear
+it settled at the same time to within 1 ns at ss_cold, ff_cold, tt, ss_hot
+and ff_hot (0.3344 us at ss_cold in both), and its runs took 13.6 (ss_cold)
+to 19.2 minutes (ff_hot). One more transistor run at tt let EN fall 140 ns
+into the wake-up, with the precharge on, and rise again 100 ns later. The
+sequencer returned to reset (CLAMP high, BIAS_EN low) and the second wake-up
+took 0.487 us with READY 174.8 ns after settling, as from the deepest start.
+Runs: ``signoff sim signoff/subvane.toml wakeup`` with and without the
+trapezoidal rule, and a copy of the deck with the extra EN pulse, not kept.
