@@ -183,7 +183,15 @@ what was simulated:
   flow, at one corner.
 - The noise figure is a .noise estimate of the LNA loaded by the mixer and
   the TIA with one LO phase held on, because ngspice has no periodic noise
-  analysis. The receiver's noise at baseband is not estimated.
+  analysis. The LNA's devices are the kit's RF MOS. The receiver's noise at
+  baseband is not estimated.
+- The LO drive power is what the receive testbench's four LO sources spend
+  behind their 50 ohm (3.10 mW at tt). A CMOS driver from a supply would
+  spend 4 C VDD^2 f into the four pins, about 5.6 mW at tt with 184 fF each,
+  a hand estimate.
+- The power-down current is the worse of two static LO states, every LO
+  pin high and every LO pin low, and a VCM more than 20 mV from VDD/4 voids
+  the run.
 
 Note that the row titles are the about lines of the sign-off configuration,
 which keep the specification's wording. The S11 row is worded for the
@@ -191,7 +199,7 @@ schematic, but its testbench simulates the extracted core behind the LNA like
 every other testbench that holds it.
 
 The results below were read from the run folder of one ``.ci/run`` in a
-fresh clone of commit 23d3684, which ran every configuration whole and
+fresh clone of commit dbb40e8, which ran every configuration whole and
 ended SIGNOFF PASS for both.
 
 .. include:: results.rst

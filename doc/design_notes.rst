@@ -555,9 +555,8 @@ block benches) took the new Lg and Ls. The LNA draws 7.3 mA at tt and
 5.8 mA at ss_hot from the beta multiplier. The receive bench on the
 extracted core reads 30.51 dB of gain at tt and 29.18 dB at ss_cold (28.21
 and 26.49 dB before), and 17.52 mW at tt against the 21 mW row. The gain
-rose with the stage's transconductance. The model bench was not rerun, so
-its IIP3 for this LNA is not known (-8.54 dBm at ss_hot before), and it
-will fall as the gain rose.
+rose with the stage's transconductance. The model's IIP3 with this LNA is
+in the note on the TIA's compression below.
 
 Runs: attempts 1 and 4 through ``signoff sim signoff/subvane.toml
 lna_noise`` and ``s11`` at the five corners, attempt 4 on commit 21b28c8.
@@ -608,3 +607,59 @@ sequencer returned to reset (CLAMP high, BIAS_EN low) and the second wake-up
 took 0.487 us with READY 174.8 ns after settling, as from the deepest start.
 Runs: ``signoff sim signoff/subvane.toml wakeup`` with and without the
 trapezoidal rule, and a copy of the deck with the extra EN pulse, not kept.
+
+TIA compression with the mixer's shunt
+--------------------------------------
+
+The model took the TIA's third-order coefficient from a block run with every
+switch off, where the TIA's loop gain is about three times what it keeps
+with the LO running. The TIA block run now repeats its two compression
+transients with an rppd resistor across each input pair, equal to the
+shunt that the mixer block run measures at the corner (2 over the pair
+admittance y_ii). Its length is set from two rppd replicas at the corner,
+and the script checks the built resistor against the target within 1%. The
+shunt read 848 ohm (ff_hot) to 2.12 kohm (ss_cold), and the coefficient rose
+3.1 to 5.8 times. The model's IIP3 fell by 5.3 to 7.9 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shunt
+     - IIP3, every switch off
+     - IIP3, with the shunt
+   * - tt
+     - 1.10 kohm
+     - -2.94 dBm
+     - -10.22 dBm
+   * - ss_hot
+     - 1.81 kohm
+     - -11.68 dBm
+     - -16.93 dBm
+   * - ss_cold
+     - 2.12 kohm
+     - -0.98 dBm
+     - -6.59 dBm
+   * - ff_hot
+     - 848 ohm
+     - -6.53 dBm
+     - -14.40 dBm
+   * - ff_cold
+     - 876 ohm
+     - 2.87 dBm
+     - -3.39 dBm
+
+The ss_hot figure misses the -15 dBm stretch row. Against the -8.54 dBm of
+the CI run of commit 23d3684 the LNA's extra gain on the RF model (about
+2.5 dB) accounts for part of the loss. Run: the model bench at the five
+corners in the CI run of commit dbb40e8, which prints both figures.
+
+Receive run cut to 240 ns
+-------------------------
+
+The receive bench ran 350 ns and fitted its tone from 100 ns. Fitted from
+140 ns to 240 ns on the same waveforms, the gain read 28.1827 against
+28.1889 dB at tt and 27.3707 against 27.3766 dB at ss_hot, and the
+quadrature moved by at most 0.54 degree, so the bench now stops at 240 ns.
+Run: a copy of the receive bench with 350 ns through ``signoff sim`` at tt
+and ss_hot, refitted with ``measure::receive``, before the RF-model LNA.

@@ -164,16 +164,17 @@ offset trim.
      - The LNA moves to the RF model and is redesigned for 4 dB at every
        corner within the 21 mW row, with the finger count and width as the
        first levers.
-     - noise_figure and s11 at every corner in the CI run, with rfmode=1 on
-       M1 and M2.
+     - noise_figure and s11 at every corner, with rfmode=1 on M1 and M2,
+       in the CI run of commit dbb40e8 (2.95 dB and -14.7 dB worst).
    * - DR16
      - measure::iq_error took ``|b + s|`` for baseband phase error b and LO
        skew s. That is the sideband above the LO only. Below it a late Q
        pulse retards Q, and that sideband reads ``|b - s|``.
      - high
      - ``phase_error_deg`` is ``|b| + |s|``, the worse of the two sidebands.
-     - iq_phase in the CI run, and the sideband tests in tests/measure.test,
-       with b and s in all four sign pairs and either one the larger.
+     - iq_phase in the CI run of commit dbb40e8, and the sideband tests in
+       tests/measure.test, with b and s in all four sign pairs and either
+       one the larger.
    * - DR17
      - The powerdown bench held every LOB pin high. A stopped LO can rest
        with a pin low, and then that buffer's pull-up joins the header's
@@ -183,7 +184,8 @@ offset trim.
      - high
      - The bench runs both static LO states and takes the worse. The LO
        buffer's power-down is redesigned so that a low pin adds little.
-     - The powerdown row with both LOB states, in the CI run.
+     - The powerdown row with both LOB states, in the CI run of commit
+       dbb40e8 (4.55 uA with the pins low).
    * - DR18
      - At the operating point the sequencer's outputs are low, so the clamp
        is open and the outputs start where leakage puts them, far above VCM
@@ -194,8 +196,8 @@ offset trim.
      - A precharge divider switched by BIAS_EN, CLAMP at count 10 and READY
        at count 22, from the same deepest start. The model's wake-up block
        run starts from that state too.
-     - wakeup and ready_after_settle at every corner in the CI run, and the
-       model's wake-up block run.
+     - wakeup and ready_after_settle at every corner in the CI run of
+       commit dbb40e8, and the model's wake-up block run.
    * - DR19
      - The model's IIP3 takes the TIA's cubic coefficient from a block run
        with every switch off. With the LO running the mixer's shunt cuts
@@ -204,8 +206,9 @@ offset trim.
      - medium
      - The TIA block run puts an rppd shunt across its inputs, equal to the
        shunt that the mixer block run measures at the corner.
-     - The iip3 stretch row in the CI run, with the TIA coefficient taken
-       with the rppd shunt.
+     - The iip3 stretch row in the CI run of commit dbb40e8, with the TIA
+       coefficient taken with the rppd shunt (missed at ss_hot, on
+       ``signoff/pending``).
    * - DR20
      - DR7 was said to be covered by the wakeup bench's output DC, but that
        bench has no mismatch, so it shows no offset with the LO running.
@@ -224,7 +227,7 @@ offset trim.
      - The receive bench prints ``lo_drive_mw``, and the datasheet lists it
        beside the supply power.
      - The datasheet's power table at tt (receive.lo_drive_mw) from the CI
-       run. The generator fails without the figure.
+       run of commit dbb40e8. The generator fails without the figure.
    * - DR22
      - A precharge divider switched only at its foot still joins VDD to VCM
        through its upper segments in power-down. VCM rises towards the
@@ -235,7 +238,8 @@ offset trim.
        switch, and a header and a foot, all driven by BIAS_EN. The
        powerdown bench prints VCM, and a VCM more than 20 mV from VDD/4
        voids the run.
-     - The powerdown row and its VCM check, in the CI run.
+     - The powerdown row and its VCM check, in the CI run of commit dbb40e8
+       (VCM 0.319 V at ff_hot).
    * - DR25
      - The first plan charged Cb only through Cf. Cb charges through Rf,
        so the outputs reach VCM after count 8, and READY at count 20 leaves
@@ -244,7 +248,8 @@ offset trim.
      - rppd segments, LNA_EN at count 8, CLAMP at count 10, READY_COUNT
        from the measured settling plus 150 ns (22), and a target of
        0.6 us with 0.5 us as the goal.
-     - wakeup and ready_after_settle at every corner in the CI run.
+     - wakeup and ready_after_settle at every corner in the CI run of
+       commit dbb40e8.
    * - DR26
      - The rebuilt run-cost budget did not add up. At the wakeup deck's
        measured cost per nanosecond of running LO, the wakeup alone fills

@@ -611,11 +611,11 @@ proc datasheet::write {run config_path commit date results readme data} {
     set supply [dict get $power supply_mw]
     set drive [dict get $power lo_drive_mw]
     lappend text "The supply power is drawn from VDD and VDDLO with the LO running.\
-        The LO drive power is what the receive testbench's four 50 ohm LO sources deliver into the LO pins,\
-        which neither supply carries, and which an on-chip LO source would have to supply." ""
+        The LO drive power is what the receive testbench's four LO sources spend behind their 50 ohm\
+        to drive the LO pins, which neither supply carries." ""
     lappend text [list_table "Power with the LO running at tt, $label" {Figure Power} [list \
         [list "Supply power, VDD and VDDLO (row [dict get $power row])" [with_unit [number $supply] mW]] \
-        [list "LO drive power into the four LO pins" [with_unit [number $drive] mW]] \
+        [list "LO drive power of the four LO sources" [with_unit [number $drive] mW]] \
         [list "Supply and LO drive together" [with_unit [number [expr {$supply + $drive}]] mW]]]] ""
 
     lappend text [list_table "Worst at each corner, $label" [concat Row Unit $corners] $by_corner] ""

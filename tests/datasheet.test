@@ -274,7 +274,7 @@ test write-run {a run folder gives the results, the worst of each row, the power
         [regexp {\* - power\n     - mW\n     - 16.56\n     - \n} $text] \
         [regexp {images/wakeup.png} $text] [regexp {commit abc1234, 2026-12-20} $text] \
         [regexp {\* - tt\n     - 1.25\n     - -0.75} $text] \
-        [regexp {VDDLO \(row power\)\n     - 16.56 mW\n   \* - LO drive power into the four LO pins\n     - 5.612 mW\n   \* - Supply and LO drive together\n     - 22.17 mW} $text] \
+        [regexp {VDDLO \(row power\)\n     - 16.56 mW\n   \* - LO drive power of the four LO sources\n     - 5.612 mW\n   \* - Supply and LO drive together\n     - 22.17 mW} $text] \
         [regexp {/tmp|build/signoff|datasheet_run} $text] \
         [lsort [glob -tails -directory [file join $folder data] *]] \
         [read_case [file join $folder data gain.dat]] \

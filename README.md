@@ -22,48 +22,56 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 23d3684, in a fresh clone with an empty HOME on 2026-12-20. Both configurations ended SIGNOFF PASS, and all four planted faults were caught. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit dbb40e8, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-20. Both configurations ended SIGNOFF PASS, and all four planted faults were caught. rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
 
 <!-- BEGIN RESULTS TABLE, written by make datasheet -->
 
+Figures of the run of commit dbb40e8 on 2026-12-20, as in the datasheet.
+
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain at 4 MHz, differential | at least 22 dB | 26.49 dB | ss_cold | met |
-| Main function at typical (gain) | at least 22 dB | 28.21 dB | tt | met |
-| Main function at every corner (Q relative to I) | 80 to 100 deg | 89.52 deg | ss_hot | met |
-| LNA noise figure at 5.25 GHz, one LO phase on | at most 4 dB | 3.68 dB | ss_hot | met |
-| I output offset, 3 sigma, LO stopped | within 12 mV | -4.49 mV | ff_cold | met |
-| Q output offset, 3 sigma, LO stopped | within 12 mV | -5.84 mV | ff_cold | met |
-| I/Q gain mismatch, worst sample | at most 0.4 dB | 0.178 dB | ss_cold | met |
-| I/Q phase mismatch, worst sample | at most 2 deg | 0.961 deg | ss_hot | met |
-| Wake-up from EN, outputs within 5 mV | at most 2 us | 0.847 us | ss_hot | met |
-| READY after the outputs settle (project row) | at least 0 ns | 154.8 ns | ss_hot | met |
-| Supply power, LO running | at most 21 mW | 16.56 mW | tt | met |
-| Power-down current, sequencer as standard cells | at most 10 uA | 4.75 uA | ff_hot | met |
-| TIA differential phase margin | at least 45 deg | 65.9 deg | ff_hot | met |
-| TIA common-mode phase margin | at least 45 deg | 91.3 deg | ff_cold | met |
-| Bias start-up | at most 500 ns | 112 ns | ss_cold | met |
-| TIA start from both rails (project row) | at most 1000 ns | 353 ns | ss_cold | met |
-| LO pin load (project row) | at most 200 fF | 195.0 fF | ff_cold | met |
-| S11 over 5.15 to 5.35 GHz (stretch) | at most -10 dB | -13.44 dB | ff_cold | met |
-| IIP3 from the model (stretch) | at least -15 dBm | -8.54 dBm | ss_hot | met |
-| Model gain against the transistors | at most 1 dB | 0.082 dB | tt | met |
-| Model I output offset (project row) | within 12 mV | 0 mV | every corner | met |
-| Sequencer testbench, failed checks | 0 | 0 | Icarus | met |
-| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
-| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 15.03 ns | slow Liberty | met |
-| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.151 ns | fast Liberty | met |
-| Sequencer routing violations | 0 | 0 | | met |
+| Conversion gain at 4 MHz, differential, extracted core | at least 22 dB | 29.16 dB | ss_cold | met |
+| LNA noise figure at 5.25 GHz by .noise, loaded by the mixer and TIA with one LO phase on | at most 4 dB | 2.947 dB | ss_hot | met |
+| I output offset before trim, 3 sigma, LO stopped, extracted core | -12 to 12 mV | -4.495 mV | ff_cold, 3sigma of 30 samples | met |
+| Q output offset before trim, 3 sigma, LO stopped, extracted core | -12 to 12 mV | 5.037 mV | ff_hot, 3sigma of 30 samples | met |
+| I/Q gain mismatch, worst mismatch sample, baseband AC response plus LO-buffer skew, extracted core | at most 0.4 dB | 0.172 dB | ss_cold sample 15 | met |
+| I/Q phase mismatch, worst mismatch sample, baseband AC response plus LO-buffer skew, extracted core | at most 2 deg | 1.034 deg | ss_hot sample 26 | met |
+| Wake-up from EN to outputs within 5 mV of final, no RF input, transistors with the sequencer | at most 2 us | 0.4872 us | ss_hot | met |
+| Supply power with LO running | at most 21 mW | 17.71 mW | tt | met |
+| Power-down current at fast, 1.32 V and 105 C, transistors | at most 10 uA | 4.554 uA | ff_hot | met |
+| IIP3, two tones 500 kHz apart near 4 MHz, model | at least -15 dBm | -16.93 dBm | ss_hot | not met (stretch) |
+| S11 over 5.15 to 5.35 GHz, schematic | at most -10 dB | -14.67 dB | ff_cold | met (stretch) |
+| Main function on transistors at typical: an RF tone 4 MHz above the LO converted to I and Q | at least 22 dB | 30.5 dB | tt | met |
+| Main function on transistors at every corner: phase of Q relative to I for an RF tone above the LO | 80 to 100 deg | 90.92 deg | ff_cold | met |
+| TIA differential loop phase margin against the mixer | at least 45 deg | 65.85 deg | ff_hot | met |
+| TIA common-mode loop phase margin against the mixer | at least 45 deg | 95.36 deg | ff_cold | met |
+| Beta-multiplier bias start-up from the zero-current state | at most 500 ns | 111.8 ns | ss_cold | met |
+| Model conversion gain against the transistors at 4 MHz | at most 1 dB | 0.2655 dB | ff_cold | met |
+| Sequencer self-checking bench around the model, failed checks | at most 0 | 0 | tt | met |
+| Sequencer reset test in Icarus, unknown outputs after reset | at most 0 | 0 | tt | met |
+| Sequencer setup slack at slow and fast with a 5% derate | at least 0 ns | 15.03 ns | tt | met |
+| Sequencer hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1151 ns | tt | met |
+| Sequencer routed with no violation | at most 0 | 0 | tt | met |
+| READY rises only once every output is within 5 mV of its final value | at least 0 ns | 152.8 ns | ss_cold | met |
+| TIA outputs within 5 mV of their final values after a start from both rails, clamp released | at most 1000 ns | 299.7 ns | ss_hot | met |
+| Load of each LO pin on the later on-chip divider, from the charge of a full swing | at most 200 fF | 195 fF | ff_cold | met |
+| Model I output offset from the TIA block runs at the corner, nominal circuit, LO stopped | -12 to 12 mV | 0 mV | tt | met |
 
 <!-- END RESULTS TABLE -->
 
-signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner, and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.061% of each other at worst (the rows allow 2%). The mixer nodes differ by 8.5 fF of wiring on 15.4 pF each.
+signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner (-4.49 mV at ff_cold), and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.061% of each other at worst (the rows allow 2%).
 
-On the schematic, a `signoff sim signoff/subvane.toml iq --schematic` run on commit 22615c9, whose circuits are those of b5aed24, at all five corners with 30 samples each gave a worst I/Q phase error of 0.752 degree (ss_cold) and a worst gain error of 0.178 dB (ss_cold), so the layout adds 0.21 degree and no gain error to the worst sample.
+The I/Q phase row is taken for the worse sideband, |b| + |s| for baseband phase error b and LO skew s. Its worst sample reads 1.034 degree (ss_hot, sample 26), where the one-sideband figure of earlier runs read 0.961 degree.
 
-The receive bench also prints the switch gate drive. At tt the gates peak at 1.31 V and stay above VCM + VT + 0.1 V for 47.6 ps of each period, with 6.39 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above that level for 26.5 ps, under the 30 ps first budgeted for it, and the gain there is still 4.5 dB over its row. The noise figure row is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 3.6 to 5.4 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not estimated yet.
+The LNA noise figure reads 1.37 dB (ff_cold) to 2.95 dB (ss_hot) on the kit's RF MOS, against the 4 dB row: 1.98 dB at tt, 2.95 dB at ss_hot, 1.78 dB at ss_cold, 2.24 dB at ff_hot and 1.37 dB at ff_cold. It is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 2.86 to 4.39 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not estimated yet.
 
-The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) found every block working at all eight crossings, with the LO pin load over 200 fF at the fast, hot crossing with 1.32 V before the pull-up was reduced.
+The receive bench also prints the switch gate drive and the LO power. At tt the gates peak at 1.29 V and stay above VCM + VT + 0.1 V for 47.6 ps of each period, with 6.30 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above that level for 26.4 ps, under the 30 ps first budgeted for it, and the gain there is still 7.2 dB over its row. The bench's four LO sources spend 3.10 mW behind their 50 ohm at tt (`lo_drive_mw`), which no supply row sees. A CMOS driver from a supply would spend 4 C VDD^2 f, about 5.6 mW with the 184 fF pins, a hand estimate.
+
+The wake-up is 0.487 us at every corner: READY rises at count 22, 152.8 ns (ss_cold) to 193.8 ns (ff_hot) after the outputs settle. The precharge divider pulls the outputs to VCM from wherever leakage left them (up to 1.03 V at ss_hot), and each run now carries 355 ns of running LO instead of 620 ns.
+
+The model's IIP3, a stretch row, now takes the TIA's third-order coefficient with a resistor across the TIA inputs equal to the running mixer's shunt at the corner (848 ohm at ff_hot to 2.12 kohm at ss_cold). That puts it at -16.93 dBm at ss_hot, under the -15 dBm stretch row, where the coefficient taken with every switch off gives -11.68 dBm in the same run. The miss stands on `signoff/pending`.
+
+The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) were last run on commit 1da8ca7, before the precharge, the LO buffer's new header and the RF-model LNA, and found every block working at all eight crossings then.
 
 ## Using it
 
@@ -103,24 +111,21 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 
 ## Run times
 
-Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck or command to the end of its log.
+Measured in the same CI run, on a machine with 8 cores at 2.0 GHz, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck or command to the last file that it wrote.
 
 | Bench | One run | Runs in CI |
 |---|---|---|
-| wakeup | 1998 s at tt (1467 to 2435 s over the corners) | 5 |
-| receive | 492 s at tt (436 to 603 s) | 5 |
-| model | 462 s at tt (427 to 539 s), of which the full-chain transient about 370 to 395 s | 5 |
-| powerdown | 169 s at ff_hot | 1 |
-| startup | 52 s at tt (36 to 52 s) | 5 |
-| tia_loop | 7 s at tt (7 to 17 s) | 5, and 5 more for the Miller fault |
-| lo_buffer_pulse | 10 s at ff_cold | 1 |
-| model_offset | 6 to 9 s | 5, and 5 more for the TIA-load fault |
-| iq | 3 to 7 s a sample | 150 |
-| offset | 1 to 3 s a sample (1 to 4 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault |
-| lna_noise, s11 | 0 to 2 s | 5 each |
-| sequencer, flow | 1 s or less | 1 each, and 1 more sequencer run for the READY fault |
-| `make flow` (ahead of signoff) | 55 s | 1 |
+| wakeup | 1028 s at tt (830 to 1090 s over the corners) | 5 |
+| receive | 807 s at tt (755 to 941 s) | 5 |
+| model | 852 s at tt (809 to 962 s) | 5 |
+| powerdown | 233 s at ff_hot | 1 |
+| startup | 76 s at tt (68 to 76 s) | 5 |
+| tia_loop | 11 s at tt (11 to 17 s) | 5, and 5 more for the Miller fault (11 to 20 s) |
+| lo_buffer_pulse | 12 s at ff_cold | 1 |
+| model_offset | 14 to 17 s | 5, and 5 more for the TIA-load fault |
+| iq | 6 to 16 s a sample | 150 |
+| offset | 1 to 5 s a sample (1 to 5 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (1 to 7 s) |
+| lna_noise, s11 | 1 to 3 s | 5 each |
+| sequencer, flow | 2 s or less | 1 each, and 1 more sequencer run for the READY fault |
 
-The whole CI run took 55 minutes of wall-clock time and 286 CPU minutes: signoff/rx_core.toml about 3 minutes, with DRC, LVS and its 150 offset runs, signoff/subvane.toml 52 minutes (48 minutes for its rows, 3.5 minutes for the four faults), and the flow about 1 minute. The machine ran this CI run about twice as fast as the one on b5aed24, which took 93 minutes and 419 CPU minutes for less work. The run still misses the run-time budget of 190 CPU minutes, 30 minutes on 8 cores and 20 minutes for one run: by 96 CPU minutes and 25 minutes, and every wakeup run is over 20 minutes. The model bench adds 39 CPU minutes, of which the full-chain transient is 32, and runs while the wakeup runs hold five cores, so it adds little wall-clock time. By the ratio of the two runs, a machine as slow as the one that ran b5aed24 would take about 100 minutes, an estimate that was not run. The attempts to cut the cost are in `doc/design_notes.rst` (merged fingers, which is kept, and looser tolerances and smoother LO edges, which are not), and the miss stands on `signoff/pending`. Each bench's `minutes` is at least three times its longest run on the slower machine, or on this one where it was not run there.
-
-A 5 us wake-up record (`make wakeup-long`) was last run at commit 3e7a14c, before the core was drawn, and took 2 h 56 min at tt and 2 h 26 min at ss_cold. Its record, `runs/wakeup_long.txt`, shows the differential output DC moving by less than 0.1 uV between 1.2 us after EN and the end of the run, in both corners, with no mismatch. It has not been run on this design.
+The whole CI run took 56.7 minutes of wall-clock time and 298.7 CPU minutes (`/usr/bin/time` around `.ci/run`). signoff/subvane.toml took 44 minutes for its rows and 6 minutes for the four faults. The longest run was the wakeup run at ff_cold, 18.2 minutes. The run is within the hard bounds of 60 minutes on 8 cores and 25 minutes for one run, and misses the target of 190 CPU minutes and 30 minutes on 8 cores, which stays on `signoff/pending`. This machine ran a 20 ns stretch of the receive deck about twice as slowly as the machine that ran the CI of commit 23d3684 (55 minutes and 286 CPU minutes for less work), with the same number of time points. A nanosecond of running LO cost the wakeup deck twice as many time points as the receive deck, because ngspice tightens its truncation tolerance (xtrtol) when event-driven instances are present. The wakeup deck now sets xtrtol to the common trtol and integrates with the trapezoidal rule, and the precharge cut its running LO from 620 to 355 ns. The receive bench now runs 240 ns, as the model's full-chain transient does, with the tone fit from 140 ns, which at tt and ss_hot read within 0.006 dB of the 350 ns run. The attempts are in `doc/design_notes.rst`. Each bench's `minutes` is at least three times its longest run here.
