@@ -14,12 +14,12 @@ XRD4 VCM  VSS  VSS rhigh w=0.5u l=119.2u
 * VCM towards VDD.
 XPEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPH PTOP ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8    ; 15 mV drop at 230 uA
+XPH PTOP ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8    ; 11 mV drop at tt
 XRP1 PTOP PM1  VSS rppd w=2u l=9.9u                     ; 1.32 kohm each, 1 kohm at the tap
 XRP2 PM1  PM2  VSS rppd w=2u l=9.9u
 XRP3 PM2  PTAP VSS rppd w=2u l=9.9u
 XRP4 PTAP PBOT VSS rppd w=2u l=9.9u
-XPF PBOT EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     ; 5 mV drop, a third of the header's
+XPF PBOT EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     ; 9 mV drop at tt, tap within 4 mV of VDD/4
 XPT PTAP EN VCM VSS sg13_lv_nmos w=16u l=0.13u ng=4     ; pass to VCM
 XPTP PTAP ENB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; passes a VCM left near VDD
 
