@@ -29,15 +29,19 @@ proc pin {name layer x1 y1 x2 y2} {
 # DEVICE CELLS
 set nsw  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 3.125 l 0.18 nf 8 guard 0 conn_gates 1]
 set pin4 [magic::gencell_makecell sg13g2::sg13_lv_pmos w 5 l 0.3 nf 4 guard 0 conn_gates 1]
-set rseg [magic::gencell_makecell sg13g2::rsil w 1 l 27.56 bar 0 guard 0]
+set seglen 15.08
+set rseg [magic::gencell_makecell sg13g2::rsil w 1 l $seglen bar 0 guard 0]
 set mim  [magic::gencell_makecell sg13g2::cap_cmim w 28.81 l 28.81]
 
 # FLOORPLAN
-set ybot  -20.0
+set rows  {D F F F B F B F F F D}
+set ylow  [expr {231.0 - 33.0*([llength $rows] - 1)}]
+set ybot  [expr {$ylow - 20.0}]
 set ys    333.0
 set ytop  [expr {$ys + 15.0}]
 set yq    317.0
 set yr    289.0
+set half  [expr {$seglen / 2.0}]
 set mixers {XIP XIN XQP XQN}
 set outs   {OUT_IP OUT_IN OUT_QP OUT_QN}
 set trunk  {XIP -48 XIN -46 XQP 48 XQN 46}
@@ -205,43 +209,43 @@ foreach p {0 33} side {-1 1} {
     set x [expr {($p - 16.5) * 2.0}]
     set xtap [expr {$x + 1.35*$side}]
     place $rseg $x $yr
-    rect metal1 [expr {$x-0.43*$side}] [expr {$yr-14.1}] [expr {$x+0.43*$side}] [expr {$yr+14.1}]
-    rect metal1 $x [expr {$yr-10.0}] [expr {$xtap+0.2*$side}] [expr {$yr+10.0}]
-    box values [expr {$xtap-0.15}]um [expr {$yr-10.0}]um [expr {$xtap+0.15}]um [expr {$yr+10.0}]um
+    rect metal1 [expr {$x-0.43*$side}] [expr {$yr-$half-0.32}] [expr {$x+0.43*$side}] [expr {$yr+$half+0.32}]
+    rect metal1 $x [expr {$yr-$half+3.78}] [expr {$xtap+0.2*$side}] [expr {$yr+$half-3.78}]
+    box values [expr {$xtap-0.15}]um [expr {$yr-$half+3.78}]um [expr {$xtap+0.15}]um [expr {$yr+$half-3.78}]um
     sg13g2::subconn_draw
 }
 
 # Segment s of each Rf runs from node s-1 to node s, starting at the bottom, so
 # both the mixer node and the output leave the strip on the array side.
 foreach net $mixers out $outs r {0 1 2 3} {
-    set ytop_link [expr {$yr + 15.3 + 0.8*$r}]
-    set ylink [expr {$yr - 15.3 - 0.8*$r}]
+    set ytop_link [expr {$yr + $half + 1.52 + 0.8*$r}]
+    set ylink [expr {$yr - $half - 1.52 - 0.8*$r}]
     for {set s 1} {$s <= 8} {incr s} {
         set p [expr {1 + 4*($s-1) + $r}]
         set x [expr {($p - 16.5) * 2.0}]
         place $rseg $x $yr
-        rect metal1 [expr {$x-0.2}] [expr {$yr+13.9}] [expr {$x+0.2}] [expr {$ytop_link+0.2}]
+        rect metal1 [expr {$x-0.2}] [expr {$yr+$half+0.12}] [expr {$x+0.2}] [expr {$ytop_link+0.2}]
         cut via1 $x $ytop_link 0.3
         if {$s % 2} {
             rect metal2 $x [expr {$ytop_link-0.25}] [expr {$x+8.0}] [expr {$ytop_link+0.25}]
         }
         if {$s == 1 || $s == 8} {
-            rect metal2 [expr {$x-0.43}] [expr {$yr-14.7}] [expr {$x+0.43}] [expr {$yr-13.9}]
-            cut via2 $x [expr {$yr-14.4}] 0.4
+            rect metal2 [expr {$x-0.43}] [expr {$yr-$half-0.92}] [expr {$x+0.43}] [expr {$yr-$half-0.12}]
+            cut via2 $x [expr {$yr-$half-0.62}] 0.4
         } else {
-            rect metal1 [expr {$x-0.2}] [expr {$yr-13.9}] [expr {$x+0.2}] [expr {$ylink-0.2}]
+            rect metal1 [expr {$x-0.2}] [expr {$yr-$half-0.12}] [expr {$x+0.2}] [expr {$ylink-0.2}]
             cut via1 $x $ylink 0.3
             if {$s % 2 == 0} {
                 rect metal2 $x [expr {$ylink-0.25}] [expr {$x+8.0}] [expr {$ylink+0.25}]
             }
         }
         if {$s == 1} {
-            rect metal3 [expr {$x-0.3}] [expr {$yr-14.2}] [expr {$x+0.3}] [expr {$xtrack($net)-0.3}]
+            rect metal3 [expr {$x-0.3}] [expr {$yr-$half-0.42}] [expr {$x+0.3}] [expr {$xtrack($net)-0.3}]
             cut via3 $x $xtrack($net) 0.4
             set xstub($net) $x
         }
         if {$s == 8} {
-            rect metal3 [expr {$x-0.3}] [expr {$yr-14.2}] [expr {$x+0.3}] $otrack($out)
+            rect metal3 [expr {$x-0.3}] [expr {$yr-$half-0.42}] [expr {$x+0.3}] $otrack($out)
             cut via3 $x $otrack($out) 0.4
             cut via4 $x $otrack($out) 0.4
             rect metal5 [expr {$x-0.7}] [expr {$otrack($out)-0.7}] [expr {$x+0.7}] [expr {$otrack($out)+0.7}]
@@ -253,29 +257,30 @@ foreach net $mixers out $outs r {0 1 2 3} {
 
 # MIM ARRAY
 # Column order IP IN QP QN QN QP IN IP between dummy columns, each column
-# F F B B F F between dummy rows, so every Cf and Cb shares the array centre.
+# F F F B F B F F F between dummy rows, so every Cf and Cb shares the array
+# centre. Rows are added below, so the top row stays at y = 231.
 # Bottom plates reach the Metal5 wires in the channel on their left (mixer
 # node) or right (VSS). No wire of a lower metal runs under the array.
 set columns {{} XIP XIN XQP XQN XQN XQP XIN XIP {}}
-set rows {D F F B B F F D}
 foreach {net x} $trunk {
     set reach($net) [list $x $xstub($net)]
 }
 foreach out $outs {
     set reach($out) [list $ostub($out)]
 }
-set ytop_array [expr {7*33.0 + 8.0}]
+set ytop_array [expr {231.0 + 8.0}]
+set yfirst [expr {$ylow + 33.0*[lsearch $rows F]}]
 
 foreach net $columns c {0 1 2 3 4 5 6 7 8 9} {
     set x [expr {($c - 4.5) * 36.0}]
     set left [expr {$x - 18.0}]
     set right [expr {$x + 18.0}]
 
-    rect metal5 [expr {$right-2.2}] -17.805 [expr {$right-0.6}] $ytop_array
+    rect metal5 [expr {$right-2.2}] [expr {$ylow-17.805}] [expr {$right-0.6}] $ytop_array
     if {$net ne ""} {
         set out [lindex $outs [lsearch $mixers $net]]
         set xw [expr {$left + 1.4}]
-        rect metal5 [expr {$left+0.6}] [expr {33.0-5.0}] [expr {$left+2.2}] [expr {$xtrack($net)+0.3}]
+        rect metal5 [expr {$left+0.6}] [expr {$yfirst-5.0}] [expr {$left+2.2}] [expr {$xtrack($net)+0.3}]
         cut via4 $xw $xtrack($net) 0.4
         lappend reach($net) $xw
         rect metal7 [expr {$x-1.5}] $ybot [expr {$x+1.5}] [expr {$otrack($out)+1.2}]
@@ -286,8 +291,8 @@ foreach net $columns c {0 1 2 3 4 5 6 7 8 9} {
         }
     }
 
-    foreach kind $rows r {0 1 2 3 4 5 6 7} {
-        set y [expr {$r * 33.0}]
+    foreach kind $rows r {0 1 2 3 4 5 6 7 8 9 10} {
+        set y [expr {$ylow + $r*33.0}]
         place $mim $x $y
         if {$net eq ""} {set kind D}
         switch $kind {
@@ -330,10 +335,10 @@ foreach out $outs {
 }
 
 # VSS bus under the array, tied to the right side wire
-rect metal5 -146.2 -17.805 193.7 -15.805
-cut via3 193.0 -16.8 0.4
-cut via4 193.0 -16.8 0.4
-rect metal4 192.6 -17.2 193.4 -16.4
+rect metal5 -146.2 [expr {$ylow-17.805}] 193.7 [expr {$ylow-15.805}]
+cut via3 193.0 [expr {$ylow-16.8}] 0.4
+cut via4 193.0 [expr {$ylow-16.8}] 0.4
+rect metal4 192.6 [expr {$ylow-17.2}] 193.4 [expr {$ylow-16.4}]
 
 # OUTPUT
 select top cell
