@@ -9,7 +9,7 @@ endif
 # which run the logic testbench and the whole ORFS flow.
 CORNER_BENCHES := $(filter-out sequencer flow,$(BENCHES))
 
-.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long $(CORNER_BENCHES)
+.PHONY: all rtl layout test unit signoff pending blocks crossed wakeup-long two-tone $(CORNER_BENCHES)
 
 all: rtl
 	signoff sim signoff/subvane.toml receive --corner $(CORNER)
@@ -112,6 +112,22 @@ wakeup-long: rtl
 	signoff sim runs/wakeup_long.toml wakeup_long --corner tt,ss_cold --at tstop=5.06u | tee build/wakeup_long.log; \
 	{ echo "# make wakeup-long at commit $$commit, $$(date -u +%Y-%m-%d)"; \
 	  grep -E '^wakeup_long (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt
+
+# TWO-TONE RECORD
+# Two tones 4.0 and 4.5 MHz above the LO at LOW and HIGH dBm each, on
+# transistors with the extracted core, at tt and ss_hot. Each run carries
+# about 1 us of running LO, so this stays out of make test. The runs' exit
+# codes are ignored, and the script writes runs/two_tone.txt with any missing
+# run or figure in it, and then fails.
+
+LOW ?= -40
+HIGH ?= -34
+TWO_TONE_RUNS := build/signoff/two_tone.sim.two_tone/spec/two_tone
+
+two-tone: layout
+	rm -rf build/signoff/two_tone.sim.two_tone
+	signoff sim runs/two_tone.toml two_tone --corner tt,ss_hot --at tone_dbm=$(LOW),$(HIGH) -j 4; \
+	tclsh scripts/two_tone.tcl runs/two_tone.txt $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $(TWO_TONE_RUNS) "tt ss_hot" "$(LOW) $(HIGH)"
 
 # DATASHEET
 # RUN is the folder that a signoff run leaves. It records no commit or date,

@@ -220,6 +220,62 @@ proc measure::settled {times traces band from} {
     return [list $settled $finals]
 }
 
+# Means over consecutive whole periods from 'from' to the end of the trace,
+# with the trace taken as linear between samples. Returns {centres means}.
+proc measure::period_means {times values period from} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "period means need two or more samples of time and value"
+    }
+    if {![is_number $period] || $period <= 0} {
+        error "a period must be positive, not '$period'"
+    }
+    if {$from < [lindex $times 0]} {
+        error "the window starts at $from s, before the trace"
+    }
+    if {$from >= [lindex $times end]} {
+        error [format "the trace ends at %.4g ns, before the window starts at %.4g ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$from * 1e9}]]
+    }
+    set count [expr {int(floor(([lindex $times end] - $from) / $period + 1e-9))}]
+    if {$count < 1} {
+        error [format "the trace ends %.3g ns after the window start, less than one period" \
+            [expr {([lindex $times end] - $from) * 1e9}]]
+    }
+
+    set centres {}
+    set means {}
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    set area 0.0
+    set previous {}
+    for {set edge 0} {$edge <= $count} {incr edge} {
+        set instant [expr {$from + $edge * $period}]
+        while {$index < $last && [lindex $times $index+1] <= $instant} {
+            set early [lindex $times $index]
+            set late [lindex $times $index+1]
+            if {$late < $early} {
+                error "the time goes backwards at sample [expr {$index + 1}]"
+            }
+            set area [expr {$area + 0.5 * ($late - $early) * ([lindex $values $index] + [lindex $values $index+1])}]
+            incr index
+        }
+        set early [lindex $times $index]
+        set integral $area
+        if {$index < $last && $instant > $early} {
+            set value [lindex $values $index]
+            set share [expr {($instant - $early) / ([lindex $times $index+1] - $early)}]
+            set reached [expr {$value + $share * ([lindex $values $index+1] - $value)}]
+            set integral [expr {$area + 0.5 * ($instant - $early) * ($value + $reached)}]
+        }
+        if {$previous ne ""} {
+            lappend centres [expr {$instant - 0.5 * $period}]
+            lappend means [expr {($integral - $previous) / $period}]
+        }
+        set previous $integral
+    }
+    return [list $centres $means]
+}
+
 # FIGURES
 
 # Receive: each channel's tone at the baseband frequency against the available source voltage.
@@ -436,6 +492,49 @@ proc measure::index_before {times time} {
     return $found
 }
 
+# Two tones at 'low' and 'high' Hz, each 'available' volts from the source:
+# the fundamental and the IM3 product on each side of each channel (vi, vq),
+# each side's IIP3 and the lowest of them. Each output is first averaged over
+# whole LO periods, which takes out the LO ripple. The third-order sum
+# products are fitted with the rest, because the tones are not orthogonal
+# over 1 us and whatever the fit leaves out moves the IM3 by several dB.
+proc measure::two_tone {table low high available period from span} {
+    if {$high <= $low} {
+        error "the high tone must lie above the low tone"
+    }
+    set lower [expr {2.0 * $low - $high}]
+    set upper [expr {2.0 * $high - $low}]
+    if {$lower <= 0} {
+        error "the lower IM3 product falls at or below DC"
+    }
+    set sums [list [expr {3.0 * $low}] [expr {2.0 * $low + $high}] [expr {$low + 2.0 * $high}] [expr {3.0 * $high}]]
+    set input [available_dbm $available]
+    set times [column $table time]
+    set figures [dict create tone_dbm $input]
+    set intercepts {}
+    foreach channel {vi vq} name {i q} {
+        lassign [period_means $times [column $table $channel] $period $from] centres means
+        set covered [expr {[llength $means] * $period}]
+        if {$covered < $span} {
+            error [format "the fit window covers %.1f ns, short of the %.1f ns that the tones need" \
+                [expr {$covered * 1e9}] [expr {$span * 1e9}]]
+        }
+        lassign [tones $centres $means [concat $low $high $lower $upper $sums]] \
+            fundamental_low fundamental_high product_low product_high
+        foreach side {low high} fundamental [list $fundamental_low $fundamental_high] \
+                product [list $product_low $product_high] {
+            set intercept [intercept $input $fundamental $product]
+            dict set figures fund_${name}_${side}_v $fundamental
+            dict set figures im3_${name}_${side}_v $product
+            dict set figures im3_${name}_${side}_dbc [expr {20.0 * log10($product / $fundamental)}]
+            dict set figures iip3_${name}_${side}_dbm $intercept
+            lappend intercepts $intercept
+        }
+    }
+    dict set figures iip3_dbm [tcl::mathfunc::min {*}$intercepts]
+    return $figures
+}
+
 # BENCH POSTS
 
 proc measure::print {figures names} {
@@ -502,20 +601,26 @@ proc measure::post {bench} {
             set figures [dict merge [powerdown $values 0.01] [dict create vcm_v [value $values vcm]]]
             print $figures {idd_ua idd_high_ua idd_low_ua idd_high_vdd_ua idd_high_vddlo_ua idd_low_vdd_ua idd_low_vddlo_ua vcm_v}
         }
+        two_tone {
+            set settings [read_values [file join $folder two_tone.txt]]
+            set available [expr {[value $settings emf] / 2.0}]
+            set level [value $settings tone_dbm]
+            if {abs([available_dbm $available] - $level) > 0.01} {
+                error [format "the deck's EMF of %.6g V gives %.2f dBm a tone, not its tone_dbm of %.2f" \
+                    [value $settings emf] [available_dbm $available] $level]
+            }
+            # The fit needs 0.9 us. Below about 0.8 us its terms trade amplitude with each other.
+            set figures [two_tone [read_table [file join $folder two_tone.dat]] [value $settings low_hz] \
+                [value $settings high_hz] $available [expr {1.0 / [value $settings lo_hz]}] [value $settings fit_from] 900e-9]
+            set names {tone_dbm iip3_dbm}
+            foreach side {i_low i_high q_low q_high} {
+                lappend names fund_${side}_v im3_${side}_v im3_${side}_dbc iip3_${side}_dbm
+            }
+            print $figures $names
+        }
         default {
             error "no post for bench $bench"
         }
-    }
-}
-
-if {[info exists ::argv0] && [file tail $::argv0] eq "measure.tcl"} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh scripts/measure.tcl BENCH"
-        exit 2
-    }
-    if {[catch {measure::post [lindex $::argv 0]} message]} {
-        puts stderr "Error: $message"
-        exit 1
     }
 }
 
@@ -737,9 +842,21 @@ proc measure::iip3 {times values low high available} {
         error "the output holds no IM3 product"
     }
     set input [available_dbm $available]
-    set lower [expr {$input + 10.0 * log10($low_amplitude / $lower_amplitude)}]
-    set upper [expr {$input + 10.0 * log10($high_amplitude / $upper_amplitude)}]
-    return [expr {min($lower, $upper)}]
+    return [expr {min([intercept $input $low_amplitude $lower_amplitude], [intercept $input $high_amplitude $upper_amplitude])}]
+}
+
+# Input IP3 of one side, from the input power of each tone in dBm and the
+# output amplitudes of its fundamental and IM3 product.
+proc measure::intercept {input fundamental product} {
+    foreach value [list $input $fundamental $product] {
+        if {![is_number $value]} {
+            error "an intercept needs numbers, not '$value'"
+        }
+    }
+    if {$fundamental <= 0 || $product <= 0} {
+        error "an intercept needs a fundamental and a product above zero"
+    }
+    return [expr {$input + 20.0 * log10($fundamental / $product) / 2.0}]
 }
 
 # Amplitude of the difference between the tones fitted to two runs on the same time base.
@@ -838,4 +955,15 @@ proc measure::held_current {tone still} {
             - ([dict get $tone j${pair}n] - [dict get $still j${pair}n])}]
     }
     return [expr {hypot([lindex $pairs 0], [lindex $pairs 1])}]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "measure.tcl"} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh scripts/measure.tcl BENCH"
+        exit 2
+    }
+    if {[catch {measure::post [lindex $::argv 0]} message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
 }

@@ -386,4 +386,139 @@ test standby-missing {a state without its VDDLO reading voids the run} -body {
     measure::powerdown [dict remove [standby 3.0 1.0 3.0 1.0] low_vddlo_second_ua] 0.01
 } -returnCodes error -match glob -result {no value low_vddlo_second_ua*}
 
+# TWO TONES
+
+test period-means-ramp {means over whole periods of a ramp with a ripple are the ramp at each centre} -body {
+    set period 2e-10
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= 1.05e-9} {
+        lappend times $time
+        lappend values [expr {0.5 + 1e8 * $time + 0.01 * sin(2 * acos(-1) * $time / $period + 0.7)}]
+        set time [expr {$time + [lindex {3e-12 7e-12 5e-12} [expr {$index % 3}]]}]
+        incr index
+    }
+    lassign [measure::period_means $times $values $period 0.1e-9] centres means
+    list [llength $means] [near [lindex $centres 0] 0.2e-9 1e-21] [near [lindex $means 0] 0.52 1e-5] \
+        [near [lindex $means end] 0.58 1e-5]
+} -result {4 1 1 1}
+
+test period-means-backwards {a time that goes backwards fails} -body {
+    measure::period_means {0 1e-10 0.5e-10 3e-10 4e-10} {0 0 0 0 0} 2e-10 0
+} -returnCodes error -result {the time goes backwards at sample 2}
+
+test period-means-late {a window that starts after the trace ends fails} -body {
+    measure::period_means {0 1e-8 2e-8 4e-8} {0 0 0 0} 2e-10 150e-9
+} -returnCodes error -result {the trace ends at 40 ns, before the window starts at 150 ns}
+
+test period-means-short {a trace shorter than one period after the start fails} -body {
+    measure::period_means {0 1e-10 2e-10} {0 0 0} 2e-10 0.1e-10
+} -returnCodes error -match glob -result {*less than one period}
+
+# Outputs of a two-tone run: both fundamentals at 0.1 V, each trace's own IM3
+# products {lower upper}, sum products, an LO ripple with its second harmonic
+# and a decaying start kick, on a grid of uneven steps near 5 ps.
+proc two_tone_traces {sides} {
+    set pi [expr {acos(-1)}]
+    set table [dict create time {}]
+    foreach name [dict keys $sides] {
+        dict set table $name {}
+    }
+    set time 0.0
+    set index 0
+    while {$time <= 1.15e-6} {
+        dict lappend table time $time
+        set angle [expr {2 * $pi * $time}]
+        set common [expr {3e-3 * cos($angle * 5.25e9 + 0.4) + 1e-3 * cos($angle * 10.5e9 - 1.1) \
+            + 0.04 * exp(-$time / 12e-9) * cos($angle * 30e6) \
+            + 0.1 * cos($angle * 4e6 + 0.2) + 0.1 * cos($angle * 4.5e6 - 0.5) \
+            + 2e-4 * cos($angle * 12e6 + 0.3) + 3e-4 * cos($angle * 12.5e6 - 0.7) \
+            + 3e-4 * cos($angle * 13e6 + 1.9) + 2e-4 * cos($angle * 13.5e6)}]
+        dict for {name products} $sides {
+            lassign $products lower upper
+            dict lappend table $name [expr {$common + $lower * cos($angle * 3.5e6 + 2.1) + $upper * cos($angle * 5e6 - 0.9)}]
+        }
+        set time [expr {$time + [lindex {3e-12 8e-12 5e-12 7e-12 2e-12} [expr {$index % 5}]]}]
+        incr index
+    }
+    return $table
+}
+
+# Trace a has its IM3 worse below the tones, trace b above them.
+set two_tone_table [two_tone_traces {a {1e-3 0.5e-3} b {0.5e-3 1.2e-3}}]
+set minus_40 [expr {sqrt(8 * 50 * 1e-7) / 2}]
+
+# Each pairing is fitted once, because a fit takes seconds.
+proc two_tone_run {vi vq} {
+    if {![info exists ::two_tone_runs($vi,$vq)]} {
+        set table [dict create time [dict get $::two_tone_table time] \
+            vi [dict get $::two_tone_table $vi] vq [dict get $::two_tone_table $vq]]
+        set ::two_tone_runs($vi,$vq) [measure::two_tone $table 4e6 4.5e6 $::minus_40 [expr {1 / 5.25e9}] 150e-9 900e-9]
+    }
+    return $::two_tone_runs($vi,$vq)
+}
+
+test two-tone-known {each side's IIP3 comes back through the ripple, the kick and the sum products} -body {
+    set figures [two_tone_run a b]
+    set results {}
+    foreach {name expected} {
+        tone_dbm -40 iip3_i_low_dbm -20 iip3_i_high_dbm -16.9897 iip3_q_low_dbm -16.9897 iip3_q_high_dbm -20.7918
+        im3_i_low_dbc -40 im3_q_high_dbc -38.4164
+    } {
+        lappend results [near [dict get $figures $name] $expected 0.005]
+    }
+    lappend results [near [dict get $figures fund_i_high_v] 0.1 1e-4] [near [dict get $figures im3_q_high_v] 1.2e-3 2e-6]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test two-tone-worst-both-orders {the lowest IIP3 is taken, from either channel} -body {
+    list [near [dict get [two_tone_run a b] iip3_dbm] -20.7918 0.005] \
+        [near [dict get [two_tone_run b a] iip3_dbm] -20.7918 0.005] \
+        [near [dict get [two_tone_run a a] iip3_dbm] -20 0.005]
+} -result {1 1 1}
+
+test two-tone-window {a fit window shorter than the tones need fails} -body {
+    measure::two_tone [dict create time [dict get $two_tone_table time] vi [dict get $two_tone_table a] \
+        vq [dict get $two_tone_table b]] 4e6 4.5e6 $minus_40 [expr {1 / 5.25e9}] 400e-9 900e-9
+} -returnCodes error -match glob -result {the fit window covers 749.9 ns, short of the 900.0 ns*}
+
+test two-tone-no-channel {a run without its Q output fails} -body {
+    measure::two_tone [dict create time [dict get $two_tone_table time] vi [dict get $two_tone_table a]] \
+        4e6 4.5e6 $minus_40 [expr {1 / 5.25e9}] 150e-9 900e-9
+} -returnCodes error -match glob -result {the table has no column vq*}
+
+test intercept-known {IM3 40 dB under the tone at -40 dBm is an IIP3 of -20 dBm} -body {
+    measure::intercept -40 0.1 0.001
+} -result -20.0
+
+test intercept-no-product {a product of zero fails} -body {
+    measure::intercept -40 0.1 0.0
+} -returnCodes error -match glob -result {*above zero}
+
+proc two_tone_post {folder} {
+    set ::env(SIGNOFF_DIR) [file join $::cases $folder]
+    try {
+        measure::post two_tone
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+}
+
+test two-tone-post-short {a 40 ns run fails in the post} -body {
+    two_tone_post two_tone_short
+} -returnCodes error -match glob -result {the fit window covers 29.9 ns, short of the 900.0 ns*}
+
+test two-tone-post-level {a deck whose EMF and tone_dbm disagree fails} -body {
+    two_tone_post two_tone_level
+} -returnCodes error -result {the deck's EMF of 0.00632456 V gives -40.00 dBm a tone, not its tone_dbm of -34.00}
+
+test two-tone-post-no-data {a run that wrote no outputs fails} -body {
+    two_tone_post two_tone_no_data
+} -returnCodes error -match glob -result {no table at *two_tone.dat}
+
+test two-tone-post-garbled {a settings line with a unit fails} -body {
+    two_tone_post two_tone_garbled
+} -returnCodes error -match glob -result {*not a name and a number: emf 6.32456 mV}
+
 cleanupTests

@@ -84,6 +84,7 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
 | `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt`, where a missing log is written as such and fails the target |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
+| `make two-tone` | runs two tones 4.0 and 4.5 MHz above the LO at -40 and -34 dBm each (`LOW=`, `HIGH=`) on transistors at tt and ss_hot, about an hour of CPU a run, and rewrites `runs/two_tone.txt`, where a missing run or figure is written as such and fails the target |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
 | `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make model-params` | runs the model_offset bench at the five corners and rewrites the baseband parameter files in `tests/cases/` that the sequencer's testbench reads |
