@@ -7,16 +7,19 @@ XMBLP DP   IREF VDD VDD sg13_lv_pmos w=6u l=0.4u ng=1      ; 10 uA bleed
 XMBLN DN   IREF VDD VDD sg13_lv_pmos w=6u l=0.4u ng=1      ; 10 uA bleed
 
 * FIRST STAGE LOADS
-XML1P DP NCM VSS VSS sg13_lv_nmos w=16u l=0.8u ng=2    ; 90 uA
-XML1N DN NCM VSS VSS sg13_lv_nmos w=16u l=0.8u ng=2
+XML1P DP NCM VSS VSS sg13_lv_nmos w=32u l=0.8u ng=4    ; 90 uA
+XML1N DN NCM VSS VSS sg13_lv_nmos w=32u l=0.8u ng=4
 XRC1P DP NCM VSS rhigh w=0.5u l=17u                   ; 50 kohm
 XRC1N DN NCM VSS rhigh w=0.5u l=17u
 XCC1P DP NCM cap_cmim w=8u l=8u                        ; 100 fF bypass
 XCC1N DN NCM cap_cmim w=8u l=8u
 
 * SECOND STAGE
-XMN2P OUTP DP FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8    ; 3x first-stage load
-XMN2N OUTN DN FOOT VSS sg13_lv_nmos w=48u l=0.8u ng=8
+* The outputs rest at VDD/4, so at ss_hot the NMOS leaves saturation after a
+* small downward swing. Both it and the first-stage load it mirrors run at half
+* the current density of the first cut, which lowers VDSAT by about 30 mV there.
+XMN2P OUTP DP FOOT VSS sg13_lv_nmos w=96u l=0.8u ng=16    ; 3x first-stage load
+XMN2N OUTN DN FOOT VSS sg13_lv_nmos w=96u l=0.8u ng=16
 XMP2P OUTP CMG VDD VDD sg13_lv_pmos w=25.8u l=0.3u ng=6    ; 5.16x CMFB diode, centres the output common mode
 XMP2N OUTN CMG VDD VDD sg13_lv_pmos w=25.8u l=0.3u ng=6
 
