@@ -126,8 +126,9 @@ TWO_TONE_RUNS := build/signoff/two_tone.sim.two_tone/spec/two_tone
 
 two-tone: layout
 	rm -rf build/signoff/two_tone.sim.two_tone
+	commit=$$(git rev-parse --short HEAD); \
 	signoff sim runs/two_tone.toml two_tone --corner tt,ss_hot --at tone_dbm=$(LOW),$(HIGH) -j 4; \
-	tclsh scripts/two_tone.tcl runs/two_tone.txt $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $(TWO_TONE_RUNS) "tt ss_hot" "$(LOW) $(HIGH)"
+	tclsh scripts/two_tone.tcl runs/two_tone.txt $$commit $$(date -u +%Y-%m-%d) $(TWO_TONE_RUNS) "tt ss_hot" "$(LOW) $(HIGH)"
 
 # DATASHEET
 # RUN is the folder that a signoff run leaves. It records no commit or date,
