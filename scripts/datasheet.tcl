@@ -620,6 +620,20 @@ proc datasheet::write {run config_path commit date results readme data} {
 
     lappend text [list_table "Worst at each corner, $label" [concat Row Unit $corners] $by_corner] ""
 
+    if {[llength $baseband_corners] && [llength $gain]} {
+        set rows {}
+        foreach line [lrange [split [string trim [lindex $gain 0]] \n] 1 end] {
+            lassign $line - corner gain_db
+            if {$corner ni $baseband_corners} continue
+            set pole [dict get [printed [file join $run spec model $corner command.log] pole] pole]
+            lappend rows [list $corner [with_unit [number $gain_db] dB] [with_unit [number [expr {$pole / 1e6}]] MHz]]
+        }
+        lappend text "The conversion gain is the receive bench's, on the extracted core, and the baseband pole is\
+            the model's, from the TIA block run with every switch off. Rf is rsil, whose resistance rises with\
+            temperature, so both the gain and the pole move with temperature more than with process." ""
+        lappend text [list_table "Conversion gain and baseband pole at each corner, $label" {Corner {Gain at 4 MHz} {Baseband pole}} $rows] ""
+    }
+
     if {[llength $wakeup_corners]} {
         set rows {}
         foreach corner $wakeup_corners {

@@ -276,12 +276,24 @@ test write-run {a run folder gives the results, the worst of each row, the power
         [regexp {\* - tt\n     - 1.25\n     - -0.75} $text] \
         [regexp {VDDLO \(row power\)\n     - 16.56 mW\n   \* - LO drive power of the four LO sources\n     - 5.612 mW\n   \* - Supply and LO drive together\n     - 22.17 mW} $text] \
         [regexp {/tmp|build/signoff|datasheet_run} $text] \
+        [regexp {\* - tt\n     - 28.21 dB\n     - 9.91 MHz\n   \* - ss_cold\n     - 26.49 dB\n     - 10.07 MHz} $text] \
         [lsort [glob -tails -directory [file join $folder data] *]] \
         [read_case [file join $folder data gain.dat]] \
         [string map [list [read_case [file join $cases datasheet_readme_table.md]] TABLE] $readme]
-} -result [list 1 1 1 1 1 1 1 0 {baseband_ss_cold.dat baseband_tt.dat gain.dat settings.gp wakeup.dat} \
+} -result [list 1 1 1 1 1 1 1 0 1 {baseband_ss_cold.dat baseband_tt.dat gain.dat settings.gp wakeup.dat} \
     "# index corner gain_db\n1 tt 28.21\n2 ss_cold 26.49\n" \
     "# Example\n\nText before the results.\n\n<!-- BEGIN RESULTS TABLE, written by make datasheet -->\nTABLE<!-- END RESULTS TABLE -->\n\nText after the results.\n"]
+
+test write-no-pole {a model run whose log prints no pole fails} -body {
+    set folder [scratch]
+    file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
+    file copy [file join $cases datasheet_run] [file join $folder run]
+    set stream [open [file join $folder run spec model ss_cold command.log] w]
+    puts $stream "transimpedance = -1000"
+    close $stream
+    datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
+        [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
+} -returnCodes error -match glob -result {*command.log does not print pole}
 
 test write-no-markers {a README without markers fails, and no file is written} -body {
     set folder [scratch]
