@@ -241,6 +241,91 @@ module sequencer_tb;
     expect_reset = 1'b0;
   endtask
 
+  // PARTIAL RESET
+  // A runt EN pulse can clear the synchroniser and the enables and miss the
+  // count's reset pins. The state is set by hierarchical assignment in both
+  // copies, just after a clock edge with EN high and the count at its top.
+  task automatic partial_reset();
+    int bias_edge = -1, lna_edge = -1, clamp_edge = -1, ready_edge = -1;
+    int changes = 0;
+    int clock_edges = 0;
+    int last_edge = SYNC_EDGES + dut.READY_COUNT + 10;
+    real sync_time = -1.0, ready_time = -1.0;
+    logic [3:0] previous;
+    logic previous_sync;
+
+    reset_sequencer();
+    after_edge(7.0);
+    en = 1'b1;
+    repeat (SYNC_EDGES + 70) @(posedge clk);
+    if (dut.count !== '1 || model.sequencer.count !== '1) begin
+      fail($sformatf("count at %0d and %0d before the partial reset, not at its top", dut.count,
+                     model.sequencer.count));
+      return;
+    end
+
+    #5;
+    dut.en_meta = 1'b0;
+    dut.en_sync = 1'b0;
+    dut.BIAS_EN = 1'b0;
+    dut.LNA_EN = 1'b0;
+    dut.CLAMP = 1'b1;
+    dut.READY = 1'b0;
+    model.sequencer.en_meta = 1'b0;
+    model.sequencer.en_sync = 1'b0;
+    model.sequencer.BIAS_EN = 1'b0;
+    model.sequencer.LNA_EN = 1'b0;
+    model.sequencer.CLAMP = 1'b1;
+    model.sequencer.READY = 1'b0;
+    #0.5;
+    previous = {bias_en, lna_en, clamp, sequencer_ready};
+    previous_sync = dut.en_sync;
+
+    while (clock_edges <= last_edge) begin
+      @(posedge clk);
+      clock_edges++;
+      #1;
+      if (ready !== sequencer_ready) fail($sformatf("model ready=%b but sequencer READY=%b", ready, sequencer_ready));
+      if (dut.en_sync !== previous_sync) begin
+        if (dut.en_sync === 1'b1 && sync_time < 0.0) begin
+          sync_time = $realtime;
+        end
+        previous_sync = dut.en_sync;
+      end
+      if ({bias_en, lna_en, clamp, sequencer_ready} !== previous) begin
+        changes++;
+        if (bias_en !== previous[3]) bias_edge = clock_edges;
+        if (lna_en !== previous[2]) lna_edge = clock_edges;
+        if (clamp !== previous[1]) clamp_edge = clock_edges;
+        if (sequencer_ready !== previous[0] && ready_edge < 0) begin
+          ready_edge = clock_edges;
+          ready_time = $realtime;
+        end
+        previous = {bias_en, lna_en, clamp, sequencer_ready};
+      end
+    end
+
+    if (changes != 4) fail($sformatf("%0d output changes after a partial reset, not 4", changes));
+    if (bias_edge != SYNC_EDGES)
+      fail($sformatf("BIAS_EN rose at clock %0d after a partial reset, not %0d", bias_edge, SYNC_EDGES));
+    if (lna_edge != SYNC_EDGES + dut.LNA_COUNT)
+      fail($sformatf("LNA_EN rose at clock %0d after a partial reset, not %0d", lna_edge,
+                     SYNC_EDGES + dut.LNA_COUNT));
+    if (clamp_edge != SYNC_EDGES + dut.CLAMP_COUNT)
+      fail($sformatf("CLAMP fell at clock %0d after a partial reset, not %0d", clamp_edge,
+                     SYNC_EDGES + dut.CLAMP_COUNT));
+    if (ready_edge != SYNC_EDGES + dut.READY_COUNT)
+      fail($sformatf("READY rose at clock %0d after a partial reset, not %0d", ready_edge,
+                     SYNC_EDGES + dut.READY_COUNT));
+    if (sync_time < 0.0 || ready_time < 0.0)
+      fail("the synchroniser or READY never set after a partial reset");
+    else if (ready_time - sync_time < dut.READY_COUNT * PERIOD)
+      fail($sformatf("READY rose %0.1f ns after the synchroniser set again, under %0d clock periods",
+                     ready_time - sync_time, dut.READY_COUNT));
+    if (!(bias_en === 1'b1 && lna_en === 1'b1 && clamp === 1'b0 && sequencer_ready === 1'b1))
+      fail({"not in the awake state after a partial reset: ", levels()});
+  endtask
+
   // STOPPED CLOCK
   task automatic stopped_clock();
     reset_sequencer();
@@ -264,6 +349,7 @@ module sequencer_tb;
     check_reset("first reset");
 
     wake_up();
+    partial_reset();
     glitches();
     early_fall(1);
     early_fall(2);

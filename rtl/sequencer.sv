@@ -29,9 +29,13 @@ module sequencer #(
   end
 
   // SATURATING COUNT
+  // The count also clears on every clock while en_sync is low. A runt EN pulse
+  // can reach the synchroniser's reset pins and miss some of the count's, and
+  // the wake-up must then start again from zero.
   always_ff @(posedge CLK or negedge EN) begin
     if (!EN) count <= '0;
-    else if (en_sync && count != '1) count <= count + 6'd1;
+    else if (!en_sync) count <= '0;
+    else if (count != '1) count <= count + 6'd1;
   end
 
   // ENABLES
