@@ -11,7 +11,7 @@ Subvane receive: RF tone 4 MHz above a running LO, whole receiver on transistors
 .param flo=5.25e9 period={1/flo} edge=20p
 .param frf={flo+4e6}
 .param emf={sqrt(8*50*100e-9)}    ; -40 dBm available from 50 ohm
-.param tstop=240n
+.param tstop=160n
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
@@ -62,33 +62,33 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* POWER, LAST 140 NS
+* POWER, FROM 60 NS
 * The LO drive is the power that the four LO sources spend behind their
 * 50 ohm, which an on-chip LO would have to spend in its own drivers.
 let pdd = -i(VDD)*v(vdd)
 let pddlo = -i(VDDLO)*v(vdd)
 let pdrive = (v(lo0)*(v(lo0)-v(lob0))+v(lo90)*(v(lo90)-v(lob90))+v(lo180)*(v(lo180)-v(lob180))+v(lo270)*(v(lo270)-v(lob270)))/50
-meas tran pcore avg pdd from=100n to=240n
-meas tran plo avg pddlo from=100n to=240n
-meas tran pin avg pdrive from=100n to=240n
+meas tran pcore avg pdd from=60n to=160n
+meas tran plo avg pddlo from=60n to=160n
+meas tran pin avg pdrive from=60n to=160n
 let power_mw = (pcore+plo)*1e3
 let lo_mw = plo*1e3
 let lo_drive_mw = pin*1e3
 print power_mw lo_mw lo_drive_mw
 
 * SWITCH GATES, LAST 20 LO PERIODS
-meas tran peak0   max v(xrx.g0)   from=236.19n to=240n
-meas tran peak90  max v(xrx.g90)  from=236.19n to=240n
-meas tran peak180 max v(xrx.g180) from=236.19n to=240n
-meas tran peak270 max v(xrx.g270) from=236.19n to=240n
+meas tran peak0   max v(xrx.g0)   from=156.19n to=160n
+meas tran peak90  max v(xrx.g90)  from=156.19n to=160n
+meas tran peak180 max v(xrx.g180) from=156.19n to=160n
+meas tran peak270 max v(xrx.g270) from=156.19n to=160n
 let on0   = v(xrx.g0) gt v(gate_on)
 let on90  = v(xrx.g90) gt v(gate_on)
 let on180 = v(xrx.g180) gt v(gate_on)
 let on270 = v(xrx.g270) gt v(gate_on)
-meas tran above0   integ on0   from=236.19n to=240n
-meas tran above90  integ on90  from=236.19n to=240n
-meas tran above180 integ on180 from=236.19n to=240n
-meas tran above270 integ on270 from=236.19n to=240n
+meas tran above0   integ on0   from=156.19n to=160n
+meas tran above90  integ on90  from=156.19n to=160n
+meas tran above180 integ on180 from=156.19n to=160n
+meas tran above270 integ on270 from=156.19n to=160n
 * lower of two values is (a + b - |a - b|) / 2
 let peak_i = (peak0 + peak180 - abs(peak0 - peak180))/2
 let peak_q = (peak90 + peak270 - abs(peak90 - peak270))/2
@@ -97,7 +97,7 @@ let above_i = (above0 + above180 - abs(above0 - above180))/2
 let above_q = (above90 + above270 - abs(above90 - above270))/2
 let gate_on_ps = (above_i + above_q - abs(above_i - above_q))/2/20*1e12
 let vt = v(gate_on) - 0.1 - v(xrx.vcm)
-meas tran vt_switch_v avg vt from=100n to=240n
+meas tran vt_switch_v avg vt from=60n to=160n
 print gate_peak_v gate_on_ps
 
 * OUTPUT TONES FOR THE POST

@@ -4,6 +4,14 @@ package require math::linearalgebra
 namespace eval measure {
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0
+
+    # The receive and chain runs stop at 160 ns and fit their tone from 40 ns,
+    # on the decay of the start transient. Each channel is first averaged over
+    # whole LO periods to take out the LO ripple. The third harmonic (0.09 mV
+    # at ss_hot) is fitted beside the tone, because over 40 to 160 ns it would
+    # otherwise move the I gain there by 0.06 dB.
+    variable receive_from 40e-9
+    variable start_transient {lo 5.25e9 shortest 4e-9 longest 120e-9 harmonics 3}
 }
 
 # TABLE FILES
@@ -151,6 +159,171 @@ proc measure::tone {times values frequency} {
     return [list $amplitude $phase]
 }
 
+# Least-squares fit of A cos(2 pi f t + phase), with its harmonics of the given
+# orders, plus an offset and a decay D exp(-(t - t0)/tau) from the first sample
+# t0, for a window that starts inside a settling transient. Each tau is solved
+# linearly, and tau itself is searched over a log grid from shortest to
+# longest, then by golden section around the best grid point. Returns a dict of
+# amplitude, phase_deg, tau, decay and offset.
+proc measure::tone_decay {times values frequency shortest longest {harmonics {}}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 16} {
+        error "a tone and decay fit needs sixteen or more samples of time and value"
+    }
+    foreach time $times value $values {
+        if {![is_number $time] || ![is_number $value]} {
+            error "a tone and decay fit needs numbers, not '$time' and '$value'"
+        }
+    }
+    if {!($shortest > 0 && $longest > 2.0 * $shortest)} {
+        error "the decay's time constant needs a range of a factor 2 or more, not $shortest to $longest"
+    }
+    foreach order $harmonics {
+        if {![string is integer -strict $order] || $order < 2} {
+            error "a harmonic is a whole order of 2 or more, not '$order'"
+        }
+    }
+
+    # COLUMNS THAT EVERY TAU SHARES
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set columns [list \
+        [lmap time $times {expr {cos($omega * $time)}}] \
+        [lmap time $times {expr {sin($omega * $time)}}] \
+        [lrepeat [llength $times] 1.0]]
+    foreach order $harmonics {
+        lappend columns [lmap time $times {expr {cos($order * $omega * $time)}}] \
+            [lmap time $times {expr {sin($order * $omega * $time)}}]
+    }
+    set gram [lmap first $columns {lmap second $columns {dot $first $second}}]
+    set projections [lmap column $columns {dot $column $values}]
+    set shared [dict create columns $columns gram $gram projections $projections energy [dot $values $values] \
+        start [lindex $times 0]]
+
+    # LOG GRID
+    set points 25
+    set ratio [expr {($longest / $shortest) ** (1.0 / ($points - 1))}]
+    set grid {}
+    set best_index -1
+    for {set index 0} {$index < $points} {incr index} {
+        set tau [expr {$shortest * $ratio ** $index}]
+        lappend grid $tau
+        set fit [decay_solve $shared $times $values $tau]
+        if {$best_index < 0 || [dict get $fit residual] < [dict get $best residual]} {
+            set best_index $index
+            set best $fit
+        }
+    }
+
+    # A decay too small to matter leaves the tone alone wherever tau lies.
+    # Otherwise a best tau at an edge of the range means that the transient
+    # is not one exponential within it, and its tone can't be trusted.
+    if {$best_index == 0 || $best_index == $points - 1} {
+        if {abs([dict get $best decay]) > 1e-4 * [dict get $best amplitude]} {
+            error [format "the decay's best time constant lies at the edge of its range (%.4g s of %.4g to %.4g s)" \
+                [dict get $best tau] $shortest $longest]
+        }
+        return [dict remove $best residual]
+    }
+
+    # GOLDEN SECTION IN LOG TAU
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set low [expr {log([lindex $grid $best_index-1])}]
+    set high [expr {log([lindex $grid $best_index+1])}]
+    set inner_low [expr {$high - $golden * ($high - $low)}]
+    set inner_high [expr {$low + $golden * ($high - $low)}]
+    set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
+    set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
+    while {$high - $low > 1e-4} {
+        if {[dict get $fit_low residual] < [dict get $fit_high residual]} {
+            set high $inner_high
+            set inner_high $inner_low
+            set fit_high $fit_low
+            set inner_low [expr {$high - $golden * ($high - $low)}]
+            set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
+        } else {
+            set low $inner_low
+            set inner_low $inner_high
+            set fit_low $fit_high
+            set inner_high [expr {$low + $golden * ($high - $low)}]
+            set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
+        }
+    }
+    foreach fit [list $fit_low $fit_high] {
+        if {[dict get $fit residual] < [dict get $best residual]} {
+            set best $fit
+        }
+    }
+    return [dict remove $best residual]
+}
+
+proc measure::dot {first second} {
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
+# Linear fit of the shared columns and the decay at one tau, with its squared residual.
+proc measure::decay_solve {shared times values tau} {
+    set start [dict get $shared start]
+    set decay_column [lmap time $times {expr {exp(($start - $time) / $tau)}}]
+    set cross [lmap column [dict get $shared columns] {dot $column $decay_column}]
+    set matrix [lmap row [dict get $shared gram] product $cross {linsert $row end $product}]
+    lappend matrix [linsert $cross end [dot $decay_column $decay_column]]
+    set vector [linsert [dict get $shared projections] end [dot $decay_column $values]]
+    if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
+        error "the tone and decay fit is singular ($solution)"
+    }
+    foreach coefficient $solution {
+        if {[regexp -nocase {inf|nan} $coefficient]} {
+            error "the tone and decay fit is singular"
+        }
+    }
+    set residual [expr {[dict get $shared energy] - [dot $solution $vector]}]
+    lassign $solution cosine sine offset
+    return [dict create amplitude [expr {hypot($cosine, $sine)}] \
+        phase_deg [expr {atan2(-$sine, $cosine) * 180.0 / acos(-1)}] \
+        tau $tau decay [lindex $solution end] offset $offset residual $residual]
+}
+
+# Means over whole periods from the first sample, each placed at the centre of
+# its period, by the trapezoidal rule on ngspice's uneven steps.
+proc measure::period_means {times values period} {
+    if {[llength $times] != [llength $values] || !($period > 0)} {
+        error "period means need as many values as times and a positive period"
+    }
+    set centres {}
+    set means {}
+    set edge [lindex $times 0]
+    set next [expr {$edge + $period}]
+    set area 0.0
+    set previous_time $edge
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time < $previous_time} {
+            error "the times fall back from $previous_time to $time s"
+        }
+        while {$time >= $next} {
+            set share [expr {($next - $previous_time) / ($time - $previous_time)}]
+            set boundary [expr {$previous_value + $share * ($value - $previous_value)}]
+            set area [expr {$area + 0.5 * ($next - $previous_time) * ($previous_value + $boundary)}]
+            lappend centres [expr {$next - 0.5 * $period}]
+            lappend means [expr {$area / $period}]
+            set area 0.0
+            set previous_time $next
+            set previous_value $boundary
+            set next [expr {$next + $period}]
+        }
+        set area [expr {$area + 0.5 * ($time - $previous_time) * ($previous_value + $value)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    if {[llength $centres] < 2} {
+        error "the samples span fewer than two periods of $period s"
+    }
+    return [list $centres $means]
+}
+
 proc measure::wrap_degrees {angle} {
     set angle [expr {fmod($angle, 360.0)}]
     if {$angle > 180.0} {
@@ -223,21 +396,38 @@ proc measure::settled {times traces band from} {
 # FIGURES
 
 # Receive: each channel's tone at the baseband frequency against the available source voltage.
-proc measure::receive {table frequency available from} {
+# An empty fit takes the plain tone fit, for a window that holds no start
+# transient. Otherwise fit is a dict like measure::start_transient.
+proc measure::receive {table frequency available from {fit {}}} {
     set times [column $table time]
     set gains {}
     set phases {}
-    foreach channel {vi vq} {
+    set figures [dict create]
+    foreach channel {vi vq} suffix {i q} {
         lassign [window $times [column $table $channel] $from [lindex $times end]] part_times part_values
-        lassign [tone $part_times $part_values $frequency] amplitude phase
+        if {$fit eq ""} {
+            lassign [tone $part_times $part_values $frequency] amplitude phase
+        } else {
+            foreach name {lo shortest longest harmonics} {
+                if {![dict exists $fit $name]} {
+                    error "the receive fit has no $name"
+                }
+            }
+            lassign [period_means $part_times $part_values [expr {1.0 / [dict get $fit lo]}]] part_times part_values
+            set result [tone_decay $part_times $part_values $frequency [dict get $fit shortest] [dict get $fit longest] \
+                [dict get $fit harmonics]]
+            set amplitude [dict get $result amplitude]
+            set phase [dict get $result phase_deg]
+            dict set figures tau_${suffix}_ns [expr {[dict get $result tau] * 1e9}]
+        }
         if {$amplitude <= 0} {
             error "channel $channel carries no tone"
         }
         lappend gains [expr {20.0 * log10($amplitude / $available)}]
         lappend phases $phase
     }
-    return [dict create gain_db [tcl::mathfunc::min {*}$gains] gain_i_db [lindex $gains 0] gain_q_db [lindex $gains 1] \
-        quadrature_deg [wrap_degrees [expr {[lindex $phases 1] - [lindex $phases 0]}]]]
+    return [dict merge $figures [dict create gain_db [tcl::mathfunc::min {*}$gains] gain_i_db [lindex $gains 0] \
+        gain_q_db [lindex $gains 1] quadrature_deg [wrap_degrees [expr {[lindex $phases 1] - [lindex $phases 0]}]]]]
 }
 
 # Noise figure with the source counted at 290 K; density in V/sqrt(Hz) referred to the source's EMF.
@@ -455,7 +645,10 @@ proc measure::post {bench} {
     set folder [environment SIGNOFF_DIR]
     switch -- $bench {
         receive {
-            set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] 140e-9]
+            variable receive_from
+            variable start_transient
+            set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] \
+                $receive_from $start_transient]
             print $figures {gain_db gain_i_db gain_q_db quadrature_deg}
         }
         lna_noise {

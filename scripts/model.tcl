@@ -7,10 +7,9 @@ namespace eval model {
     variable band 5e-3
     variable tone 4e6
     variable available [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}]
-    # The chain runs to 240 ns and its tone is fitted from 140 ns. A fit from
-    # 100 ns to 200 ns read 0.2 dB under the 350 ns receive bench at ss_hot,
-    # where the baseband settles slowest.
-    variable chain_from 140e-9
+    # The chain runs to 160 ns like the receive bench, and its tone is fitted
+    # in the same way from the same time.
+    variable chain_from $measure::receive_from
     variable two_tone [expr {sqrt(8.0 * 50 * 1e-6) / 2.0}]
 
     variable baseband_names {transimpedance pole offset_i offset_q common_mode clamp_level settle_time settle_excursion settle_band}
@@ -313,11 +312,11 @@ proc model::model {} {
         rf [write_parameters [file join $folder rf_open.params] $open_rf $rf_names]]
 
     # Transistors
-    set chain [measure::receive [table [simulate chain] chain.dat] $tone $available $chain_from]
+    set chain [measure::receive [table [simulate chain] chain.dat] $tone $available $chain_from $measure::start_transient]
 
     # Model, one tone and then two
     set program [compile]
-    set single [measure::receive [run $program $files [list $tone $available] 1200 1000 single] $tone $available 0]
+    set single [measure::receive [run $program $files [list $tone $available] 1200 1000 single] $tone $available 0 {}]
     set iip3 {}
     foreach case [list $files $open_files] name {two_tones two_tones_open} {
         set table [run $program $case [list $tone $two_tone [expr {$tone + 500e3}] $two_tone] 1200 2000 $name]

@@ -9,8 +9,9 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# Samples of A cos(2 pi f t + phase) + offset + slope t on an uneven grid.
-proc sampled {amplitude phase_deg frequency from to {offset 0.0} {slope 0.0}} {
+# Samples of A cos(2 pi f t + phase) + offset + slope t + D exp(-t/tau) on an
+# uneven grid, t counted from the first sample for the slope and the decay.
+proc sampled {amplitude phase_deg frequency from to {offset 0.0} {slope 0.0} {decay 0.0} {tau 1.0}} {
     set times {}
     set values {}
     set pi [expr {acos(-1)}]
@@ -19,7 +20,8 @@ proc sampled {amplitude phase_deg frequency from to {offset 0.0} {slope 0.0}} {
     set index 0
     while {$time <= $to} {
         lappend times $time
-        lappend values [expr {$amplitude * cos(2 * $pi * $frequency * $time + $phase_deg * $pi / 180) + $offset + $slope * ($time - $from)}]
+        lappend values [expr {$amplitude * cos(2 * $pi * $frequency * $time + $phase_deg * $pi / 180) + $offset + $slope * ($time - $from) \
+            + $decay * exp(($from - $time) / $tau)}]
         set time [expr {$time + $step * (0.5 + ($index % 3) * 0.5)}]
         incr index
     }
@@ -75,6 +77,101 @@ test tone-singular {samples all at one instant give no fit} -body {
     measure::tone [lrepeat 10 1e-7] [lrepeat 10 0.5] 4e6
 } -returnCodes error -match glob -result {*singular*}
 
+# TONE ON A DECAY
+
+test tone-decay-harmonic {a third harmonic is fitted beside the tone and kept out of it} -body {
+    lassign [sampled 0.1 -45 4e6 40e-9 160e-9 0.0 0.0 -0.03 32e-9] times values
+    lassign [sampled 1e-4 60 12e6 40e-9 160e-9] - third
+    set values [lmap value $values extra $third {expr {$value + $extra}}]
+    set with [measure::tone_decay $times $values 4e6 4e-9 120e-9 3]
+    set without [measure::tone_decay $times $values 4e6 4e-9 120e-9]
+    list [near [dict get $with amplitude] 0.1 1e-6] [near [dict get $with phase_deg] -45 1e-3] \
+        [near [dict get $with tau] 32e-9 0.032e-9] [expr {abs([dict get $without amplitude] - 0.1) > 1e-5}]
+} -result {1 1 1 1}
+
+test tone-decay-harmonic-order {a harmonic of order 1 fails} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9] times values
+    measure::tone_decay $times $values 4e6 1e-9 100e-9 {3 1}
+} -returnCodes error -result {a harmonic is a whole order of 2 or more, not '1'}
+
+test tone-decay-known {a tone on a decaying kick gives the tone and the kick} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 20e-9] times values
+    set fit [measure::tone_decay $times $values 4e6 1e-9 100e-9]
+    list [near [dict get $fit amplitude] 0.07 1e-5] [near [dict get $fit phase_deg] 30 1e-2] \
+        [near [dict get $fit tau] 20e-9 0.2e-9] [near [dict get $fit decay] 0.05 5e-4] \
+        [near [dict get $fit offset] 0.3 1e-4]
+} -result {1 1 1 1 1}
+
+test tone-decay-negative {a falling kick and a lagging tone keep their signs} -body {
+    lassign [sampled 0.035 -60 4e6 40e-9 120e-9 -0.1 0.0 -0.02 8e-9] times values
+    set fit [measure::tone_decay $times $values 4e6 1e-9 100e-9]
+    list [near [dict get $fit amplitude] 0.035 1e-5] [near [dict get $fit phase_deg] -60 1e-2] \
+        [near [dict get $fit tau] 8e-9 0.08e-9] [near [dict get $fit decay] -0.02 2e-4]
+} -result {1 1 1 1}
+
+test tone-decay-plain {the plain tone fit misreads the same window by more than 10%} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 20e-9] times values
+    expr {abs([lindex [measure::tone $times $values 4e6] 0] / 0.07 - 1.0) > 0.1}
+} -result 1
+
+test tone-decay-pure {a pure tone on an offset is read without a decay} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3] times values
+    set fit [measure::tone_decay $times $values 4e6 1e-9 100e-9]
+    list [near [dict get $fit amplitude] 0.07 1e-6] [near [dict get $fit phase_deg] 30 1e-3] \
+        [near [dict get $fit decay] 0.0 1e-6]
+} -result {1 1 1}
+
+test tone-decay-slow {a decay slower than the range fails at its long edge} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 1e-6] times values
+    measure::tone_decay $times $values 4e6 1e-9 100e-9
+} -returnCodes error -match glob -result {*edge of its range (1e-07 s*}
+
+test tone-decay-fast {a decay faster than the range fails at its short edge} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 0.1e-9] times values
+    measure::tone_decay $times $values 4e6 1e-9 100e-9
+} -returnCodes error -match glob -result {*edge of its range (1e-09 s*}
+
+test tone-decay-short {too few samples fail} -body {
+    measure::tone_decay {0 1 2 3 4 5 6 7 8 9} {0 1 0 1 0 1 0 1 0 1} 4e6 1e-9 100e-9
+} -returnCodes error -match glob -result {*sixteen or more samples*}
+
+test tone-decay-garbled {a value that is not a number fails} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9] times values
+    measure::tone_decay $times [lreplace $values 5 5 nan] 4e6 1e-9 100e-9
+} -returnCodes error -match glob -result {*needs numbers, not * and 'nan'}
+
+test tone-decay-range {an empty range of time constants fails} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9] times values
+    measure::tone_decay $times $values 4e6 0 100e-9
+} -returnCodes error -match glob -result {*range of a factor 2 or more*}
+
+test tone-decay-singular {samples all at one instant give no fit} -body {
+    measure::tone_decay [lrepeat 20 1e-7] [lrepeat 20 0.5] 4e6 1e-9 100e-9
+} -returnCodes error -match glob -result {*singular*}
+
+test period-means-ramp {a ramp under a ripple of one period averages to the ramp at each centre} -body {
+    lassign [sampled 0.002 0 5e9 0 2.1e-9 0.3 1e8] times values
+    lassign [measure::period_means $times $values 0.2e-9] centres means
+    set checks [list [near [lindex $centres 0] 0.1e-9 1e-15] [near [lindex $centres end] 1.9e-9 1e-15]]
+    foreach centre $centres mean $means {
+        lappend checks [near $mean [expr {0.3 + 1e8 * $centre}] 2e-5]
+    }
+    lsort -unique $checks
+} -result 1
+
+test period-means-count {ten whole periods of 0.2 ns fit in 2.1 ns} -body {
+    lassign [sampled 0.002 0 5e9 0 2.1e-9 0.3 1e8] times values
+    llength [lindex [measure::period_means $times $values 0.2e-9] 0]
+} -result 10
+
+test period-means-short {samples that span less than two periods fail} -body {
+    measure::period_means {0 1e-10 2e-10 3e-10} {0 1 0 1} 0.2e-9
+} -returnCodes error -match glob -result {*fewer than two periods*}
+
+test period-means-backwards {times that fall back fail} -body {
+    measure::period_means {0 1e-10 0.5e-10 3e-10 5e-10} {0 1 0 1 0} 0.2e-9
+} -returnCodes error -match glob -result {the times fall back *}
+
 test crossing-edges {rising and falling crossings are told apart and interpolated} -body {
     set times {0 1 2 3 4}
     set values {0 1 0 1 0}
@@ -103,6 +200,36 @@ test receive-swapped {swapped channels read -90 degrees, and the lower gain is s
     list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-4] \
         [near [dict get $figures quadrature_deg] -90 1e-3]
 } -result {1 1}
+
+test receive-decay {each channel's tone is read under its own kick, from the start of the window} -body {
+    lassign [sampled 0.0707 10 4e6 40e-9 120e-9 0.0 0.0 0.05 20e-9] times vi
+    lassign [sampled 0.1 100 4e6 40e-9 120e-9 0.0 0.0 -0.03 15e-9] - vq
+    set figures [measure::receive [dict create time $times vi $vi vq $vq] 4e6 3.162e-3 40e-9 $measure::start_transient]
+    list [near [dict get $figures gain_i_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
+        [near [dict get $figures gain_q_db] [expr {20 * log10(0.1 / 3.162e-3)}] 1e-3] \
+        [near [dict get $figures quadrature_deg] 90 1e-2] \
+        [near [dict get $figures tau_i_ns] 20 0.2] [near [dict get $figures tau_q_ns] 15 0.15]
+} -result {1 1 1 1 1}
+
+test receive-decay-swapped {swapped channels under their kicks read -90 degrees and the lower gain} -body {
+    lassign [sampled 0.1 10 4e6 40e-9 120e-9 0.0 0.0 -0.03 15e-9] times vi
+    lassign [sampled 0.0707 -80 4e6 40e-9 120e-9 0.0 0.0 0.05 20e-9] - vq
+    set figures [measure::receive [dict create time $times vi $vi vq $vq] 4e6 3.162e-3 40e-9 $measure::start_transient]
+    list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
+        [near [dict get $figures quadrature_deg] -90 1e-2]
+} -result {1 1}
+
+test receive-fit-missing {a receive fit without its LO frequency fails} -body {
+    lassign [sampled 0.0707 10 4e6 40e-9 120e-9] times vi
+    measure::receive [dict create time $times vi $vi vq $vi] 4e6 3.162e-3 40e-9 {shortest 4e-9 longest 120e-9 harmonics 3}
+} -returnCodes error -result {the receive fit has no lo}
+
+test receive-plain {an empty fit takes the plain tone fit} -body {
+    lassign [sampled 0.0707 10 4e6 40e-9 120e-9 0.0 0.0 0.05 20e-9] times vi
+    set figures [measure::receive [dict create time $times vi $vi vq $vi] 4e6 3.162e-3 40e-9 {}]
+    list [expr {abs([dict get $figures gain_i_db] - 20 * log10(0.0707 / 3.162e-3)) > 0.5}] \
+        [dict exists $figures tau_i_ns]
+} -result {1 0}
 
 # NOISE FIGURE
 

@@ -295,7 +295,7 @@ set available [expr {sqrt(8 * 50 * 1e-7) / 2}]
 
 test model-gain {gain at 4 MHz is gm times the mixer factor times the transimpedance, less the pole} -body {
     set table [model::run $program [list baseband $baseband rf $rf] [list 4e6 $available] 1200 1000 gain]
-    set figures [measure::receive $table 4e6 $available 0]
+    set figures [measure::receive $table 4e6 $available 0 {}]
     set expected [expr {20 * log10(0.04 * 0.45 * 1500 / hypot(1, 0.4))}]
     list [near [dict get $figures gain_i_db] $expected 0.01] [near [dict get $figures gain_q_db] $expected 0.01] \
         [near [dict get $figures quadrature_deg] 90 0.5]
