@@ -286,44 +286,6 @@ proc measure::decay_solve {shared times values tau} {
         tau $tau decay [lindex $solution end] offset $offset residual $residual]
 }
 
-# Means over whole periods from the first sample, each placed at the centre of
-# its period, by the trapezoidal rule on ngspice's uneven steps.
-proc measure::period_means {times values period} {
-    if {[llength $times] != [llength $values] || !($period > 0)} {
-        error "period means need as many values as times and a positive period"
-    }
-    set centres {}
-    set means {}
-    set edge [lindex $times 0]
-    set next [expr {$edge + $period}]
-    set area 0.0
-    set previous_time $edge
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$time < $previous_time} {
-            error "the times fall back from $previous_time to $time s"
-        }
-        while {$time >= $next} {
-            set share [expr {($next - $previous_time) / ($time - $previous_time)}]
-            set boundary [expr {$previous_value + $share * ($value - $previous_value)}]
-            set area [expr {$area + 0.5 * ($next - $previous_time) * ($previous_value + $boundary)}]
-            lappend centres [expr {$next - 0.5 * $period}]
-            lappend means [expr {$area / $period}]
-            set area 0.0
-            set previous_time $next
-            set previous_value $boundary
-            set next [expr {$next + $period}]
-        }
-        set area [expr {$area + 0.5 * ($time - $previous_time) * ($previous_value + $value)}]
-        set previous_time $time
-        set previous_value $value
-    }
-    if {[llength $centres] < 2} {
-        error "the samples span fewer than two periods of $period s"
-    }
-    return [list $centres $means]
-}
-
 proc measure::wrap_degrees {angle} {
     set angle [expr {fmod($angle, 360.0)}]
     if {$angle > 180.0} {
@@ -469,7 +431,7 @@ proc measure::receive {table frequency available from {fit {}}} {
                     error "the receive fit has no $name"
                 }
             }
-            lassign [period_means $part_times $part_values [expr {1.0 / [dict get $fit lo]}]] part_times part_values
+            lassign [period_means $part_times $part_values [expr {1.0 / [dict get $fit lo]}] [lindex $part_times 0]] part_times part_values
             set result [tone_decay $part_times $part_values $frequency [dict get $fit shortest] [dict get $fit longest] \
                 [dict get $fit harmonics]]
             set amplitude [dict get $result amplitude]

@@ -62,7 +62,7 @@ test compare-swapped {swapped channels keep their own gains and read -90 degrees
 test compare-failed-window {a window too short to fit keeps its message, and the others are read} -body {
     lassign [receive_window::compare [run_table 0.0707 10 0.1 100] {30.3e-9 160e-9} {30e-9} \
         $measure::start_transient] plain rows
-    list [string match "*fewer than two periods*" [dict get [lindex $rows 0] error]] \
+    list [string match "*needs sixteen or more samples*" [dict get [lindex $rows 0] error]] \
         [near [dict get [lindex $rows 1] gain_i_db] [gain_db 0.0707] 1e-3] \
         [string match "*fit failed*" [receive_window::report $plain $rows]]
 } -result {1 1 1}
