@@ -11,7 +11,7 @@ Subvane receive: RF tone 4 MHz above a running LO, whole receiver on transistors
 .param flo=5.25e9 period={1/flo} edge=20p
 .param frf={flo+4e6}
 .param emf={sqrt(8*50*100e-9)}    ; -40 dBm available from 50 ohm
-.param tstop=160n
+.param tstop=180n
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
@@ -68,37 +68,35 @@ run
 let pdd = -i(VDD)*v(vdd)
 let pddlo = -i(VDDLO)*v(vdd)
 let pdrive = (v(lo0)*(v(lo0)-v(lob0))+v(lo90)*(v(lo90)-v(lob90))+v(lo180)*(v(lo180)-v(lob180))+v(lo270)*(v(lo270)-v(lob270)))/50
-meas tran pcore avg pdd from=60n to=160n
-meas tran plo avg pddlo from=60n to=160n
-meas tran pin avg pdrive from=60n to=160n
+meas tran pcore avg pdd from=60n to=180n
+meas tran plo avg pddlo from=60n to=180n
+meas tran pin avg pdrive from=60n to=180n
 let power_mw = (pcore+plo)*1e3
 let lo_mw = plo*1e3
 let lo_drive_mw = pin*1e3
 print power_mw lo_mw lo_drive_mw
 
 * SWITCH GATES, LAST 20 LO PERIODS
-meas tran peak0   max v(xrx.g0)   from=156.19n to=160n
-meas tran peak90  max v(xrx.g90)  from=156.19n to=160n
-meas tran peak180 max v(xrx.g180) from=156.19n to=160n
-meas tran peak270 max v(xrx.g270) from=156.19n to=160n
-let on0   = v(xrx.g0) gt v(gate_on)
-let on90  = v(xrx.g90) gt v(gate_on)
-let on180 = v(xrx.g180) gt v(gate_on)
-let on270 = v(xrx.g270) gt v(gate_on)
-meas tran above0   integ on0   from=156.19n to=160n
-meas tran above90  integ on90  from=156.19n to=160n
-meas tran above180 integ on180 from=156.19n to=160n
-meas tran above270 integ on270 from=156.19n to=160n
+meas tran peak0   max v(xrx.g0)   from=176.19n to=180n
+meas tran peak90  max v(xrx.g90)  from=176.19n to=180n
+meas tran peak180 max v(xrx.g180) from=176.19n to=180n
+meas tran peak270 max v(xrx.g270) from=176.19n to=180n
 * lower of two values is (a + b - |a - b|) / 2
 let peak_i = (peak0 + peak180 - abs(peak0 - peak180))/2
 let peak_q = (peak90 + peak270 - abs(peak90 - peak270))/2
 let gate_peak_v = (peak_i + peak_q - abs(peak_i - peak_q))/2
-let above_i = (above0 + above180 - abs(above0 - above180))/2
-let above_q = (above90 + above270 - abs(above90 - above270))/2
-let gate_on_ps = (above_i + above_q - abs(above_i - above_q))/2/20*1e12
 let vt = v(gate_on) - 0.1 - v(xrx.vcm)
-meas tran vt_switch_v avg vt from=60n to=160n
-print gate_peak_v gate_on_ps
+meas tran vt_switch_v avg vt from=60n to=180n
+print gate_peak_v
+
+* The post reads each gate's time above VCM + VT + 0.1 V from its crossings.
+* An integral of the comparison in ngspice counts whole time steps, and read
+* 26.4 or 30.1 ps for the same pulses.
+let over0   = v(xrx.g0) - v(gate_on)
+let over90  = v(xrx.g90) - v(gate_on)
+let over180 = v(xrx.g180) - v(gate_on)
+let over270 = v(xrx.g270) - v(gate_on)
+wrdata gates.dat over0 over90 over180 over270
 
 * OUTPUT TONES FOR THE POST
 let vi = v(oip)-v(oin)

@@ -5,12 +5,14 @@ namespace eval measure {
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0
 
-    # The receive and chain runs stop at 160 ns and fit their tone from 40 ns,
+    # The receive and chain runs stop at 180 ns and fit their tone from 20 ns,
     # on the decay of the start transient. Each channel is first averaged over
     # whole LO periods to take out the LO ripple. The third harmonic (0.09 mV
-    # at ss_hot) is fitted beside the tone, because over 40 to 160 ns it would
-    # otherwise move the I gain there by 0.06 dB.
-    variable receive_from 40e-9
+    # at ss_hot) is fitted beside the tone, because over a 120 ns window it
+    # would otherwise move the I gain there by 0.06 dB. Shorter runs read up
+    # to 0.06 dB off at ss_cold and ff_hot, and the fit failed at ff_cold,
+    # where the output carries about 0.3 mV of slow integration error.
+    variable receive_from 20e-9
     variable start_transient {lo 5.25e9 shortest 4e-9 longest 120e-9 harmonics 3}
 }
 
@@ -294,6 +296,54 @@ proc measure::wrap_degrees {angle} {
         set angle [expr {$angle + 360.0}]
     }
     return $angle
+}
+
+# Time between 'from' and 'to' during which a trace lies above zero, with each
+# crossing interpolated between samples.
+proc measure::time_above {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a time above zero needs two or more samples of time and value"
+    }
+    if {!($to > $from) || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "the window $from to $to s does not lie inside the trace"
+    }
+    set total 0.0
+    foreach early [lrange $times 0 end-1] late [lrange $times 1 end] \
+        first [lrange $values 0 end-1] second [lrange $values 1 end] {
+        if {$late <= $from || $early >= $to} continue
+        if {$late <= $early} {
+            error "the time does not rise at $early s"
+        }
+        # Clip the step to the window, interpolating its ends
+        set start [expr {max($early, $from)}]
+        set stop [expr {min($late, $to)}]
+        set slope [expr {($second - $first) / ($late - $early)}]
+        set low [expr {$first + $slope * ($start - $early)}]
+        set high [expr {$first + $slope * ($stop - $early)}]
+        if {$low > 0 && $high > 0} {
+            set total [expr {$total + $stop - $start}]
+        } elseif {$low > 0 || $high > 0} {
+            set zero [expr {$start + $low / ($low - $high) * ($stop - $start)}]
+            set total [expr {$total + ($low > 0 ? $zero - $start : $stop - $zero)}]
+        }
+    }
+    return $total
+}
+
+# Shortest on-time of the four switch gates over the last 'periods' LO periods,
+# each gate given as its margin over the conduction level.
+proc measure::gate_on {table period periods} {
+    set times [column $table time]
+    set to [lindex $times end]
+    set from [expr {$to - $periods * $period}]
+    set shortest {}
+    foreach phase {0 90 180 270} {
+        set on [expr {[time_above $times [column $table over$phase] $from $to] / $periods}]
+        if {$shortest eq "" || $on < $shortest} {
+            set shortest $on
+        }
+    }
+    return $shortest
 }
 
 # First time after 'after' at which the signal crosses level in the given direction, interpolated.
@@ -710,7 +760,8 @@ proc measure::post {bench} {
             variable start_transient
             set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] \
                 $receive_from $start_transient]
-            print $figures {gain_db gain_i_db gain_q_db quadrature_deg}
+            dict set figures gate_on_ps [expr {[gate_on [read_table [file join $folder gates.dat]] [expr {1.0 / 5.25e9}] 20] * 1e12}]
+            print $figures {gain_db gain_i_db gain_q_db quadrature_deg gate_on_ps}
         }
         lna_noise {
             foreach {name file} {nf_db noise.dat nf_rf_node_db noise_rf.dat} {

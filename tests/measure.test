@@ -640,4 +640,72 @@ test two-tone-post-garbled {a settings line with a unit fails} -body {
     two_tone_post two_tone_garbled
 } -returnCodes error -match glob -result {*not a name and a number: emf 6.32456 mV}
 
+
+# GATE ON-TIME
+
+# A sine sampled at uneven steps lies above 0.5 of its peak for a third of
+# each period.
+proc gate_trace {period from to {level 0.5} {phase 0.0}} {
+    set times {}
+    set values {}
+    set time $from
+    set index 0
+    while {$time < $to} {
+        lappend times $time
+        lappend values [expr {sin(2 * acos(-1) * $time / $period + $phase) - $level}]
+        set time [expr {$time + [lindex {0.9e-12 2.3e-12 1.7e-12} [expr {$index % 3}]]}]
+        incr index
+    }
+    lappend times $to
+    lappend values [expr {sin(2 * acos(-1) * $to / $period + $phase) - $level}]
+    list $times $values
+}
+
+test time-above-sine {a sine lies above half its peak for a third of every period} -body {
+    lassign [gate_trace 200e-12 0 1e-9] times values
+    near [measure::time_above $times $values 0 1e-9] [expr {1e-9 / 3}] 0.2e-12
+} -result 1
+
+test time-above-below {the time below is not counted} -body {
+    lassign [gate_trace 200e-12 0 1e-9 -0.5] times values
+    near [measure::time_above $times $values 0 1e-9] [expr {2e-9 / 3}] 0.2e-12
+} -result 1
+
+test time-above-window {a window that cuts a pulse counts only its own part} -body {
+    lassign [gate_trace 200e-12 0 1e-9] times values
+    near [measure::time_above $times $values 50e-12 100e-12] [expr {5 * 200e-12 / 12 - 50e-12}] 0.2e-12
+} -result 1
+
+test time-above-outside {a window outside the trace fails} -body {
+    lassign [gate_trace 200e-12 0 1e-9] times values
+    measure::time_above $times $values 0.5e-9 2e-9
+} -returnCodes error -match glob -result {the window * does not lie inside the trace}
+
+test time-above-mismatch {times and values of different length fail} -body {
+    measure::time_above {0 1e-12 2e-12} {1 1} 0 2e-12
+} -returnCodes error -match glob -result {*two or more samples*}
+
+proc gate_table {levels} {
+    set table [dict create]
+    foreach phase {0 90 180 270} level $levels {
+        lassign [gate_trace 200e-12 0 4e-9 $level [expr {$phase * acos(-1) / 180}]] times values
+        dict set table time $times
+        dict set table over$phase $values
+    }
+    return $table
+}
+
+test gate-on-shortest {the shortest of four gates is taken, wherever it stands} -body {
+    set thirds [expr {200e-12 / 3}]
+    list [near [measure::gate_on [gate_table {0.5 0.6 0.5 0.5}] 200e-12 20] [expr {200e-12 * (0.5 - asin(0.6) / acos(-1))}] 0.1e-12] \
+        [near [measure::gate_on [gate_table {0.6 0.5 0.5 0.5}] 200e-12 20] [expr {200e-12 * (0.5 - asin(0.6) / acos(-1))}] 0.1e-12] \
+        [near [measure::gate_on [gate_table {0.5 0.5 0.5 0.5}] 200e-12 20] $thirds 0.1e-12]
+} -result {1 1 1}
+
+test gate-on-missing {a table without one of the gates fails} -body {
+    set table [gate_table {0.5 0.5 0.5 0.5}]
+    dict unset table over180
+    measure::gate_on $table 200e-12 20
+} -returnCodes error -match glob -result {*over180*}
+
 cleanupTests
