@@ -118,10 +118,12 @@ wakeup-long: rtl
 # transistors with the extracted core, at tt and ss_hot. Each run carries
 # about 1 us of running LO, so this stays out of make test. The runs' exit
 # codes are ignored, and the script writes runs/two_tone.txt with any missing
-# run or figure in it, and then fails.
+# run or figure in it, and then fails. At -40 dBm the IM3 products (35 to
+# 150 uV) were as small as the transient's own integration error, and their
+# slope to -34 dBm read 1.2 to 2.3 dB per dB, so the levels sit higher.
 
-LOW ?= -40
-HIGH ?= -34
+LOW ?= -34
+HIGH ?= -28
 TWO_TONE_RUNS := build/signoff/two_tone.sim.two_tone/spec/two_tone
 
 two-tone: layout

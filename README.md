@@ -84,7 +84,7 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
 | `make crossed` | runs the block testbenches and the short sign-off benches at the eight crossed corners and rewrites `runs/crossed.txt`, where a missing log is written as such and fails the target |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
-| `make two-tone` | runs two tones 4.0 and 4.5 MHz above the LO at -40 and -34 dBm each (`LOW=`, `HIGH=`) on transistors at tt and ss_hot, about an hour of CPU a run, and rewrites `runs/two_tone.txt`, where a missing run or figure is written as such and fails the target |
+| `make two-tone` | runs two tones 4.0 and 4.5 MHz above the LO at -34 and -28 dBm each (`LOW=`, `HIGH=`) on transistors at tt and ss_hot, about an hour of CPU a run, and rewrites `runs/two_tone.txt`, where a missing run or figure is written as such and fails the target |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
 | `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make model-params` | runs the model_offset bench at the five corners and rewrites the baseband parameter files in `tests/cases/` that the sequencer's testbench reads |
@@ -104,10 +104,10 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 | `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
 | `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the configuration that extracts it |
 | `benches/` | the sign-off benches, plain ngspice decks, and `block/` with the block testbenches |
-| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, `benches.tcl`, which lists the benches for the Makefile, `crossed.tcl`, which writes the crossed-corner record, and the datasheet's generators |
+| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, `benches.tcl`, which lists the benches for the Makefile, `crossed.tcl`, which writes the crossed-corner record, `two_tone.tcl`, which writes the two-tone record, `receive_window.tcl`, which compares shorter receive fits on a longer run, and the datasheet's generators |
 | `tests/` | tcltest cases for the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `runs/` | the crossed-corner and long wake-up configurations and their records |
+| `runs/` | the crossed-corner, long wake-up and two-tone configurations and their records |
 | `doc/` | the datasheet, the design review table and the design notes |
 
 ## Run times
