@@ -98,10 +98,11 @@ blocks:
 crossed:
 	rm -rf build/crossed $(addprefix build/signoff/crossed.sim.,$(CROSSED_BENCHES))
 	mkdir -p build/crossed
+	commit=$$(git rev-parse --short HEAD); \
 	for bench in $(CROSSED_BENCHES); do \
 	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
 	done; \
-	tclsh scripts/crossed.tcl runs/crossed.txt $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) build/crossed build/signoff "$(CROSSED)" "$(CROSSED_BENCHES)"
+	tclsh scripts/crossed.tcl runs/crossed.txt $$commit $$(date -u +%Y-%m-%d) build/crossed build/signoff "$(CROSSED)" "$(CROSSED_BENCHES)"
 
 # LONG WAKE-UP RECORD
 # Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and

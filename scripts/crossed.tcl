@@ -128,6 +128,14 @@ proc crossed::record {commit date logs runs corners benches} {
             if {[catch {figures [read_text $log]} figures]} {
                 error "$log: $figures"
             }
+            # A bench with a post prints its own figures into post.log
+            set post [file join [file dirname $log] post.log]
+            if {[file exists $post]} {
+                if {[catch {figures [read_text $post]} more]} {
+                    error "$post: $more"
+                }
+                lappend figures {*}$more
+            }
             if {![llength $figures]} {
                 lappend text "$bench $corner: no figure"
                 lappend gaps "$bench $corner: no figure"

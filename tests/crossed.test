@@ -94,6 +94,35 @@ test record-no-figure {a run log without a figure is a gap} -setup {
     file delete -force $folder
 } -result {{beta hot: no figure} {{beta hot: no figure}}}
 
+test record-post-figures {figures printed by a post follow those of the run log} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
+    file mkdir [file join $folder crossed.sim.beta spec beta hot]
+    file copy [file join $runs crossed.sim.beta spec table.md] [file join $folder crossed.sim.beta spec table.md]
+    file copy [file join $cases crossed_run_empty.log] [file join $folder crossed.sim.beta spec beta hot run.log]
+    set stream [open [file join $folder crossed.sim.beta spec beta hot post.log] w]
+    puts $stream "s11_db = -18.18\nnote: a line that is no figure"
+    close $stream
+} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $folder hot beta] text gaps
+    list [lindex [split $text \n] end-1] $gaps
+} -cleanup {
+    file delete -force $folder
+} -result {{beta hot: s11_db=-18.18} {}}
+
+test record-garbled-post {a post log with a garbled figure fails the record} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
+    file mkdir [file join $folder crossed.sim.beta spec beta hot]
+    file copy [file join $runs crossed.sim.beta spec table.md] [file join $folder crossed.sim.beta spec table.md]
+    file copy [file join $cases crossed_run_empty.log] [file join $folder crossed.sim.beta spec beta hot run.log]
+    set stream [open [file join $folder crossed.sim.beta spec beta hot post.log] w]
+    puts $stream "s11_db = -18.1x8"
+    close $stream
+} -body {
+    crossed::record abc1234 2026-12-20 $logs $folder hot beta
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*post.log: line 1 gives '-18.1x8' for s11_db}
+
 test record-garbled-log {a run log with a garbled figure fails the record} -setup {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
     file mkdir [file join $folder crossed.sim.beta spec beta hot]
