@@ -151,6 +151,23 @@ of EN against the clock and can differ by up to one period (20 ns).
      - READY rises and the count stops
      - 487 ns
 
+The LO must run at every pin before CLAMP falls at count 10. Starting the
+LO kicks each output pair through the mixer and the TIA. In a 240 ns copy
+of the receive testbench at the five corners (the cells of commit a6391a3)
+the differential kick is still up to 33 mV 20 ns after the LO starts
+(ss_hot), and it decays with a time constant of 12 ns (ff_cold) to
+29 ns (ss_hot). The wake-up times and READY's margin were taken with the LO
+started 10 ns before CLAMP falls, so an LO started later can leave the
+outputs unsettled when READY rises.
+
+The LNA's gate bias settles through its 21 kohm isolation resistor and the
+mirror diode (about 22 kohm in all) into about 2.9 pF, the DC block, CEX and
+the input device, so its time constant is near 64 ns. The gate is held at
+VSS until LNA_EN rises at count 8, and READY rises 14 periods (280 ns) later,
+so the gate is then within about exp(-280/64), 1.3% of its final value,
+about 8 mV at tt. This is a hand estimate. No row reads the gain in the
+first periods after READY.
+
 EN falling resets the sequencer without waiting for a clock edge, so the
 receiver returns to power-down at once.
 
@@ -158,8 +175,9 @@ The wakeup testbench starts from its operating point, where the
 co-simulated sequencer's outputs are all low, so the clamp is open and the
 outputs sit where leakage puts them (up to about 1.03 V at ss_hot). A
 receiver that has been in power-down for a long time starts from VCM, and
-one woken soon after power-up starts like the testbench. READY leaves at
-least 150 ns after the latest settling of the testbench at every corner.
+one woken soon after power-up starts like the testbench. READY rises at
+least 145.9 ns after the latest settling of the testbench at every corner
+(ss_cold in the CI run of commit 261bba0), against the 150 ns that the design aims for.
 
 How the figures were taken
 --------------------------
@@ -199,7 +217,7 @@ schematic, but its testbench simulates the extracted core behind the LNA like
 every other testbench that holds it.
 
 The results below were read from the run folder of one ``.ci/run`` in a
-fresh clone of commit dbb40e8, which ran every configuration whole and
+fresh clone of commit 261bba0, which ran every configuration whole and
 ended SIGNOFF PASS for both.
 
 .. include:: results.rst
@@ -207,7 +225,7 @@ ended SIGNOFF PASS for both.
 Layout
 ------
 
-The drawn core (rx_core) is 387 um by 368 um. The mixer switch row and the
+The drawn core (rx_core) is 387 um by 467 um. The mixer switch row and the
 common-centroid TIA input pairs sit at the top, above the rsil feedback strip.
 The cap_cmim array of the feedback and baseband capacitors fills the rest.
 Its columns are placed so that every capacitor shares the array's centre.

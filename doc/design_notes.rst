@@ -394,8 +394,10 @@ The header is now 320 um at 0.3 um, with a 4.8 pF reservoir in place of
 2.4 pF. Matching the old on-resistance would have taken 640 um. With the
 320 um header and the old reservoir the switch gate stayed on 2.2 ps less
 at ss_cold (32.21 against 34.37 ps in the block bench), and the larger
-reservoir more than recovers it. On the extracted core the on-time grew by
-3.7 ps, against 0.3 ps in the block bench. The reservoir is one cap_cmim of
+reservoir more than recovers it. The receive bench on the extracted core read
+26.46 and then 30.11 ps, but its reading moved in steps of about 3.7 ps (see
+the note on the gate on-time reading below), and the block bench's 0.3 ps is
+the change that the header and reservoir made. The reservoir is one cap_cmim of
 56.6 um square, so the buffer keeps its instance count and the iq bench's
 mismatch samples draw the same values as before. On wake-up the larger
 header gate still lets VS reach 99% of VDD within 3.3 ns of EN at ss_cold.
@@ -419,7 +421,7 @@ header gate still lets VS reach 99% of VDD within 3.3 ns of EN at ss_cold.
      - 0.3172 V
      - 0.3171 V
      - powerdown, ff_hot
-   * - Gate on-time
+   * - Gate on-time, whole time steps
      - 26.46 ps
      - 30.11 ps
      - receive, ss_cold
@@ -663,3 +665,288 @@ The receive bench ran 350 ns and fitted its tone from 100 ns. Fitted from
 quadrature moved by at most 0.54 degree, so the bench now stops at 240 ns.
 Run: a copy of the receive bench with 350 ns through ``signoff sim`` at tt
 and ss_hot, refitted with ``measure::receive``, before the RF-model LNA.
+
+Gain plan for linearity
+-----------------------
+
+The CI run of commit dbb40e8 read 29.16 dB of gain at ss_cold, 30.5 dB at
+tt and 31.19 dB at ff_hot, 7.2 dB over the 22 dB row, and the model's IIP3
+read -16.93 dBm at ss_hot against the -15 dBm stretch row. We set the gain at
+about 24 dB at its worst corner and looked at four levers by hand before
+changing anything.
+
+- Rf with Cf scaled to hold the pole. The gain follows Rf, so 1.585 kohm to
+  0.9 kohm costs 4.9 dB. Cf goes from 8 to 14 array units (10 to 17.5 pF),
+  which keeps Rf Cf at 15.8 ns and the pole near 10 MHz at tt. Where the
+  output swing sets the distortion, the IIP3 rises dB for dB.
+- The TIA's loop gain at 4 MHz with the mixer's shunt. The open-loop gain is
+  about gm1 / (2 pi f Cc), 21 at tt and 16 at ss_hot with gm1 of 1.06 and
+  0.80 mS per side and Cc of 2 pF. The feedback factor is the shunt side
+  (half the differential shunt, in parallel with Cb) over the shunt side plus
+  Rf in parallel with Cf. At ss_hot with the 1.81 kohm shunt it is 0.38 with
+  the first cut's feedback and 0.50 with 0.9 kohm, so the loop gain rises
+  from about 6.1 to 7.9 (2.3 dB), and by 2.8 dB at tt. The noise gain
+  1 + 2 Rf / R_sh falls from 2.75 to 2.11 at ss_hot and from 3.9 to 2.8 at tt.
+- The second stage's saturation at ss_hot. An operating point of the TIA
+  block at ss_hot puts each output at 0.266 V, the footer at 6.7 mV and the
+  second-stage NMOS at a saturation voltage (PSP vdss) of 0.203 V, so a
+  single-ended output has only about 56 mV to swing down before that device
+  leaves saturation. At tt the margin is 0.12 V and at ss_cold 0.14 V, which
+  is why ss_hot compresses first.
+- The LNA's transconductance. The LNA block run at ss_hot gives 48.3 mS per
+  volt of available source voltage and a third-order coefficient of
+  3.8 per V^2, an IIP3 of its own near +5 dBm. The LNA is not the limit, and
+  lowering its transconductance for the same gain would cost noise.
+
+So Rf and the second stage are the levers. We made two attempts, each on the
+model bench, whose IIP3 comes from block runs at the corner, and on the
+receive bench with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Gain, extracted core
+     - IIP3 at ss_hot, model
+     - TIA cubic at ss_hot
+   * - first cut
+     - Rf 1.585 kohm, Cf 8 units
+     - 29.16 dB at ss_cold, 30.5 at tt, 31.19 at ff_hot
+     - -16.93 dBm
+     - about 0.59 per V^2
+   * - 1
+     - Rf 0.9 kohm, Cf 14 units
+     - 24.28 dB at ss_cold, 25.83 at tt, 25.49 at ss_hot, 26.70 at ff_hot,
+       24.73 at ff_cold
+     - -11.86 dBm (ss_cold -2.58 dBm)
+     - 0.574 per V^2
+   * - 2
+     - as 1, and the second stage and the first-stage loads at half the
+       current density (XMN2 96 um, XML1 32 um, both 0.8 um long)
+     - 24.33 dB at ss_cold, 25.92 at tt, 25.58 at ss_hot, 26.82 at ff_hot,
+       24.95 at ff_cold
+     - -7.73 dBm (-7.74 dBm on the extracted core)
+     - 0.219 per V^2
+
+Attempt 1 met the stretch row, but the TIA's third-order coefficient per
+volt of output hardly moved, because the output still ran out of headroom
+below VDD/4 at ss_hot, and the loop gain gained only 2.3 dB. The IIP3 rose by
+the gain that it gave up and little more. Attempt 2 keeps the currents and
+halves the current density of the second stage and of the first-stage load
+that it mirrors, so the second stage's vdss at ss_hot falls from 0.203 to
+0.173 V and its gm rises by 27%. The coefficient fell by 2.6 times and the
+IIP3 rose to -7.73 dBm, past the -10 dBm goal. The first-stage nodes sit
+64 mV lower (0.334 V at ss_hot), which the input pair's drains take easily.
+Attempt 2 is kept.
+
+Runs: the model bench through ``signoff sim signoff/subvane.toml model
+--schematic`` at ss_hot and ss_cold (attempt 1) and at ss_hot (attempt 2),
+the CI run of commit 261bba0 for attempt 2 on the extracted core,
+on scratch copies of the cells; a copy of the receive bench at 240 ns on the
+extracted core of commit 45658d9 at the five corners (attempt 1); and an
+operating-point copy of the model's TIA block run at tt, ss_hot, ss_cold and
+ff_hot for the saturation voltages and gm, none of them kept. The first
+cut's coefficient is worked back from its IIP3 and gain.
+
+Noise of the lower Rf, by hand
+------------------------------
+
+Referred to the available source voltage at tt, the source gives kT0 Rs,
+the two Rf of a channel give 8 k T Rf at the output, and the TIA's input
+noise e_n gives e_n^2 (1 + 2 Rf / R_sh)^2 there. With the pair's gm of
+1.06 mS per side, a noise factor of 0.7 and the first-stage load adding half
+again, e_n is about 5.7 nV per root hertz differential. Against the source
+at 290 K, single sideband:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - First cut (30.5 dB, 1.585 kohm)
+     - Rf 0.9 kohm (25.8 dB)
+   * - LNA, from lna_noise (1.98 dB)
+     - 0.58
+     - 0.58
+   * - both Rf
+     - 0.23
+     - 0.39
+   * - TIA input noise times the noise gain
+     - 2.2
+     - 3.4
+   * - noise figure
+     - 6.0 dB
+     - 7.3 dB
+
+The Rf term grows as 1 / Rf and the TIA term as the square of noise gain
+over transimpedance, so the plan costs about 1.3 dB of receiver noise at tt,
+almost all of it in the TIA's own noise, which already outweighs the LNA's.
+The LNA noise figure row does not see it, because its bench reads the LNA's
+current into the mixer. These figures are estimates by hand, not a run. The
+receiver's noise figure estimate from .noise comes with the offset trim.
+
+Partial reset of the sequencer
+------------------------------
+
+A runt low pulse on EN, shorter than a flip-flop's reset pulse width, can
+clear the two-flop EN synchroniser and leave the saturated count in place,
+because the synthesised reset tree reaches the twelve or more reset pins at
+different times. When the synchroniser set again, BIAS_EN, LNA_EN, CLAMP low
+and READY would all assert on the same clock edge, about 300 ns before the
+outputs settle. The count now also clears on every clock edge while the
+synchronised EN is low, so any partial reset starts a clean count. The
+sequencer testbench forces that state (count at its top, synchroniser
+cleared, EN high) and checks that READY rises READY_COUNT periods after the
+synchroniser sets. The case fails on the old RTL. Runs: ``make sequencer``
+on both, the old one on a scratch copy.
+
+VCM dip at power-down entry
+---------------------------
+
+As EN falls, TIA_EN falls with BIAS_EN, and the first-stage hold devices pull
+DP and DN from about 0.4 V to VSS while the clamp closes. Each swing couples
+through its 2 pF Miller capacitor into a clamped output. By hand, 4 x 2 pF x
+0.35 V on about 38 pF moves VCM by about 74 mV, against the 68 mV seen in the
+20 us copy of the powerdown bench (0.330 to 0.262 V), and the rhigh divider
+restores it with a time constant near 6 us. We accept the dip. In power-down
+nothing but the clamped outputs hangs on VCM, the outputs carry no
+information, and no current flows because of it. A wake-up within the next
+20 us starts from a VCM up to 68 mV low, which the precharge tap (1 kohm
+onto about 38 pF, some 40 ns) restores long before CLAMP falls at count 10,
+and the wakeup bench already starts from deeper states (outputs up to
+1.03 V at ss_hot). The powerdown bench reads VCM from 17.5 to 18.5 us after
+EN falls, about three time constants, so the dip's remainder is a few mV of
+its reading. Releasing the hold devices only after CLAMP has risen would
+remove the dip but needs a delay on TIA_EN, for no gain in any row.
+
+Gate on-time read in whole time steps
+-------------------------------------
+
+The note on the LO buffer's header gave 30.11 ps of switch-gate on-time at
+ss_cold on the extracted core, and the CI run of commit 1d7e2a5 printed
+26.44 ps. The receive bench of commit b38f030 still reads 30.112 ps at
+ss_cold, and 30.107 ps with the RF-model LNA put into it, so the run was
+found and the LNA is not the cause. A 60 ns copy of the same bench read
+26.45 ps on both b38f030 and the present design. In every run each gate's
+reading was one of two values, 26.45 or 30.11 ps (5.29 or 6.02 x 1e-10 s over
+20 periods), and the figure is the lowest of the four. The bench took the
+integral of the comparison v(gate) > v(gate_on), which ngspice evaluates on
+its own time points, so a crossing counts a whole step of about 3.7 ps or
+none, depending on where the steps fall. The two figures differ by that step,
+not by anything the header or the precharge changed, and the block bench's
+0.3 ps is the change the header made. The receive bench now writes each
+gate's margin over VCM + VT + 0.1 V and its post interpolates every crossing
+(``measure::time_above``). In the CI run of commit 261bba0 the gates stay above
+that level for 30.56 ps of each period at ss_cold. Runs: ``signoff sim
+signoff/subvane.toml receive --corner ss_cold`` on b38f030, on b38f030 with
+the LNA and coils of 21b28c8, and 60 ns copies of the bench on b38f030 and
+with the cells of commit a6391a3, none of the copies kept.
+
+Receive and chain runs cut to 180 ns
+------------------------------------
+
+The receive bench and the model's full-chain transient simulate the same
+receiver, and both spent their first 140 ns waiting for the start
+transient. Averaged over whole LO periods, that transient is one decaying
+exponential, with a time constant of 12 ns (ff_cold) to 28 ns (ss_hot) on
+the present design, and a third harmonic of the tone (about 0.09 mV at
+ss_hot) rides on it. Both runs now fit the tone, its third harmonic, an
+offset and the decay together, with the decay's time constant found by a
+search, on LO-period means from 20 ns to the end (``measure::tone_decay``).
+
+On 240 ns copies of the receive bench at the five corners, the fit from
+20 ns read the gains below against the same fit to 240 ns. A run to 160 ns
+missed the 0.05 dB we allow at ss_cold, ff_hot and ff_cold, and from a later
+start it failed at ff_cold, where the decay's time constant ran to the edge
+of its range. The outputs carry about 0.3 mV of slow integration error
+(reltol 1e-3 on a 0.3 V output), which a short window cannot average away.
+The runs therefore stop at 180 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - To 160 ns, I and Q
+     - To 180 ns, I and Q
+     - Fit from 140 ns on 240 ns, against 180 ns
+   * - tt
+     - 0.001, -0.001 dB
+     - -0.002, 0.000 dB
+     - 0.021, 0.010 dB
+   * - ss_hot
+     - -0.049, -0.001 dB
+     - -0.020, 0.000 dB
+     - 0.042, 0.010 dB
+   * - ss_cold
+     - -0.034, -0.010 dB
+     - -0.010, 0.000 dB
+     - 0.008, 0.029 dB
+   * - ff_hot
+     - 0.014, -0.015 dB
+     - 0.009, -0.003 dB
+     - 0.002, -0.019 dB
+   * - ff_cold
+     - -0.056, -0.047 dB
+     - -0.015, 0.004 dB
+     - 0.082, 0.022 dB
+
+The last column is the old fit from 140 ns on the 240 ns run less the new
+fit to 180 ns. At ff_cold the old fit read I and Q 0.07 dB apart on a
+circuit with no mismatch, where the new one reads them 0.01 dB apart. The
+trapezoidal rule saved only 7% of a 40 ns receive run at tt and moved the
+LO power by 1.2%, so the runs keep gear. Runs: a copy of the receive bench
+with 240 ns and the old fit through ``signoff sim`` at the five corners on
+the cells of commit a6391a3, read again by ``scripts/receive_window.tcl``,
+a 40 ns copy with each integration method at tt, and ``signoff sim
+signoff/subvane.toml receive model --corner ff_cold`` on commit 38b8c8a
+(24.954 dB, as the 180 ns column gives).
+
+Model IIP3 against two tones on transistors
+-------------------------------------------
+
+``make two-tone`` runs the whole receiver with the extracted core at tt and
+ss_hot, two tones 4.0 and 4.5 MHz above the LO at two levels 6 dB apart,
+for 1.15 us each. Each output is averaged over whole LO periods, and the
+fundamentals, the third-order difference products and the sum products at
+12.0 to 13.5 MHz are fitted together from 150 ns.
+
+The first record took -40 and -34 dBm a tone. At -40 dBm the IM3 products
+were 35 to 150 uV, as small as the transient's own integration error, and
+their slope to -34 dBm read 1.2 dB per dB (tt, Q lower side) and 2.3 dB per
+dB (ss_hot, I lower side). Where a side grew at 3 dB per dB (tt, I lower
+side, 3.0), the IIP3 read the same at both levels (-7.56 and -7.71 dBm), so
+the -34 dBm figures hold and the lower level was the one at fault. The
+committed record takes -34 and -28 dBm:
+
+@TWOTONE_TABLE@
+
+The model reads -2.18 dBm at tt and -7.74 dBm at ss_hot on the same cells,
+so it is 5.5 and 4.1 dB optimistic, more than the 2 dB we allow. Two facts
+from block runs show where it goes wrong.
+
+- The TIA alone, with the switches open, the running mixer's shunt across
+  its inputs (1.81 kohm at ss_hot, 1.10 kohm at tt) and two tones of current
+  at the mixer nodes for an output near the transistor runs', gave IM3 of
+  -53.4 and -51.4 dBc (lower and upper side, 0.10 V output) at ss_hot and
+  -62.8 and -62.2 dBc (0.11 V) at tt. The model's single-tone coefficient
+  gives 2 to 4 dB less IM3 at those outputs, about 1 to 2 dB of IIP3.
+- On the whole receiver at ss_hot and -34 dBm the lower side reads
+  -44.2 dBc and the upper side -54.7 dBc, against -50.7 and -48.7 dBc for
+  the TIA alone scaled to the same output. A second IM3 source of about the
+  TIA's size adds on one side and cancels on the other. At tt both sides
+  read 5 to 8 dB above the TIA's, so there it dominates. It lies ahead of
+  the TIA, in the LNA and the switches with the LO running, where the model
+  has only the LNA's coefficient taken with one switch held on (an IIP3 of
+  its own above +5 dBm). A memoryless cubic also can't give sides 10 dB
+  apart.
+
+The model therefore needs a third-order term for the LNA and mixer with the
+LO running, and its TIA coefficient from two tones. A two-tone block run of
+the LNA and mixer needs about 1 us of running LO at each corner, which the
+model bench can't carry in CI, so the term is left for later work and the
+gap stands on ``signoff/pending``. The stretch row is met on transistors
+too, at @TWOTONE_SSHOT@ dBm at ss_hot. Runs: ``make two-tone`` with -40 and
+-34 dBm on commit ed5e6c7 and with -34 and -28 dBm on commit 261bba0, whose
+analog cells are the same; the model bench through ``signoff sim`` at tt and
+ss_hot on commit a6391a3; a copy of the model's TIA block run with two
+current tones, not kept.

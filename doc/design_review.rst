@@ -11,6 +11,10 @@ CI run of commit 23d3684 and the plan for the divider, the trim and the
 faster wake-up. Their fixes are built, except DR20, which waits for the
 offset trim.
 
+Rows DR27 onwards come from a fourth round, which read the design as built
+on the RF-model LNA and the precharged wake-up, with the CI run of commit
+1d7e2a5.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -267,3 +271,51 @@ offset trim.
        trtol.
      - The run times in the README from the CI run, and the run-cost row
        on ``signoff/pending`` while the run misses its budget.
+   * - DR27
+     - A runt low pulse on EN clears the synchroniser but not every bit of
+       the saturated count, so BIAS_EN, LNA_EN, CLAMP low and READY all
+       assert on one edge when EN returns, about 300 ns before the outputs
+       settle.
+     - medium
+     - The count clears on every clock edge while the synchronised EN is
+       low.
+     - The partial-reset case of the sequencer testbench (row
+       sequencer_bench), which fails on the old RTL, in the CI run of
+       commit 261bba0.
+   * - DR28
+     - A design note gives 30.11 ps of switch-gate on-time at ss_cold on the
+       extracted core, where the receive bench prints 26.44 ps.
+     - low
+     - The note is corrected from the final run and says what the two runs
+       differ in.
+     - ``gate_on_ps`` of the receive bench at ss_cold in the CI run of
+       commit 261bba0, and the design note on the gate on-time.
+   * - DR29
+     - As EN falls, the first-stage hold devices pull DP and DN to VSS and
+       couple through the Miller capacitors into the clamped outputs, so
+       VCM dips by about 70 mV and recovers over about 6 us.
+     - low
+     - Accepted, with its cause and reason in the design notes. Nothing
+       draws current or carries information through VCM in power-down,
+       and the precharge restores it long before CLAMP falls.
+     - The powerdown bench's VCM check at ff_hot in the CI run of commit
+       261bba0.
+   * - DR30
+     - The LO buffer's reservoir, the LNA's DC block and coupling
+       capacitor and the TIA's Miller capacitors are larger than the 30 um
+       unit that Magic's generator draws.
+     - low
+     - Each becomes units of at most 30 um square before its block is
+       drawn.
+     - Not built yet. None of these blocks is drawn, and the item stands
+       with the drawn blocks on ``signoff/pending``.
+   * - DR31
+     - The gain is 7.2 dB over its row while the IIP3 misses its stretch
+       row at ss_hot, by the model and on transistors, and the model reads
+       about 3 dB optimistic at tt.
+     - medium
+     - Rf 0.9 kohm with Cf of 14 units, and the TIA's second stage at half
+       the current density for headroom at ss_hot. A make target runs two
+       tones on transistors at tt and ss_hot.
+     - The gain, iip3 and noise_figure rows at every corner in the CI run
+       of commit 261bba0, and ``runs/two_tone.txt`` with its design note.

@@ -630,7 +630,9 @@ proc datasheet::write {run config_path commit date results readme data} {
         }
         lappend text "The conversion gain is the receive bench's, on the extracted core, and the baseband pole is\
             the model's, from the TIA block run with every switch off. Rf is rsil, whose resistance rises with\
-            temperature, so both the gain and the pole move with temperature more than with process." ""
+            temperature, so from a cold corner to the hot one of the same process the gain rises and the pole falls.\
+            Rf and Cf also follow the passives' corner (worst case at the slow corners, best case at the fast ones),\
+            which moves the pole about as much." ""
         lappend text [list_table "Conversion gain and baseband pole at each corner, $label" {Corner {Gain at 4 MHz} {Baseband pole}} $rows] ""
     }
 
