@@ -684,9 +684,10 @@ changing anything.
   0.80 mS per side and Cc of 2 pF. The feedback factor is the shunt side
   (half the differential shunt, in parallel with Cb) over the shunt side plus
   Rf in parallel with Cf. At ss_hot with the 1.81 kohm shunt it is 0.38 with
-  the first cut's feedback and 0.50 with 0.9 kohm, so the loop gain rises
-  from about 6.1 to 7.9 (2.3 dB), and by 2.8 dB at tt. The noise gain
-  1 + 2 Rf / R_sh falls from 2.75 to 2.11 at ss_hot and from 3.9 to 2.8 at tt.
+  the first cut's feedback and 0.52 with 0.9 kohm, so the loop gain rises
+  from about 6.1 to 8.3 (2.7 dB), and by 3.3 dB at tt with its 1.10 kohm
+  shunt. The noise gain 1 + 2 Rf / R_sh falls from 2.75 to 2.0 at ss_hot and
+  from 3.9 to 2.6 at tt.
 - The second stage's saturation at ss_hot. An operating point of the TIA
   block at ss_hot puts each output at 0.266 V, the footer at 6.7 mV and the
   second-stage NMOS at a saturation voltage (PSP vdss) of 0.203 V, so a
@@ -731,7 +732,7 @@ receive bench with the extracted core.
 
 Attempt 1 met the stretch row, but the TIA's third-order coefficient per
 volt of output hardly moved, because the output still ran out of headroom
-below VDD/4 at ss_hot, and the loop gain gained only 2.3 dB. The IIP3 rose by
+below VDD/4 at ss_hot, and the loop gain gained only 2.7 dB. The IIP3 rose by
 the gain that it gave up and little more. Attempt 2 keeps the currents and
 halves the current density of the second stage and of the first-stage load
 that it mirrors, so the second stage's vdss at ss_hot falls from 0.203 to
@@ -764,23 +765,23 @@ at 290 K, single sideband:
 
    * - Contribution
      - First cut (30.5 dB, 1.585 kohm)
-     - Rf 0.9 kohm (25.8 dB)
+     - Rf 0.9 kohm (25.9 dB)
    * - LNA, from lna_noise (1.98 dB)
      - 0.58
      - 0.58
    * - both Rf
      - 0.23
-     - 0.39
+     - 0.38
    * - TIA input noise times the noise gain
      - 2.2
-     - 3.4
+     - 2.9
    * - noise figure
      - 6.0 dB
-     - 7.3 dB
+     - 6.9 dB
 
 The Rf term grows as 1 / Rf and the TIA term as the square of noise gain
-over transimpedance, so the plan costs about 1.3 dB of receiver noise at tt,
-almost all of it in the TIA's own noise, which already outweighs the LNA's.
+over transimpedance, so the plan costs about 0.9 dB of receiver noise at tt,
+most of it in the TIA's own noise, which already outweighs the LNA's.
 The LNA noise figure row does not see it, because its bench reads the LNA's
 current into the mixer. These figures are estimates by hand, not a run. The
 receiver's noise figure estimate from .noise comes with the offset trim.
