@@ -120,8 +120,8 @@ wakeup-long: rtl
 # about 1 us of running LO, so this stays out of make test. The runs' exit
 # codes are ignored, and the script writes runs/two_tone.txt with any missing
 # run or figure in it, and then fails. At -40 dBm the IM3 products (35 to
-# 150 uV) were as small as the transient's own integration error, and their
-# slope to -34 dBm read 1.2 to 2.3 dB per dB, so the levels sit higher.
+# 150 uV) were as small as the transient's own integration error, and at
+# -28 dBm the two-tone peaks clip the outputs, so the IIP3 is read at -34 dBm.
 
 LOW ?= -34
 HIGH ?= -28

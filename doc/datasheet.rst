@@ -196,7 +196,10 @@ what was simulated:
   schematic.
 - Mismatch rows take 30 fixed-seed samples at each corner.
 - The IIP3 and the model's agreement with the transistors come from the
-  real-number SystemVerilog model.
+  real-number SystemVerilog model. A two-tone run on transistors at tt and
+  ss_hot (``make two-tone``, not part of the sign-off run) reads -7.71 and
+  -11.88 dBm at -34 dBm a tone, 4 to 5.5 dB under the model, for reasons
+  given in the design notes.
 - The sequencer rows come from its Icarus testbenches and from the OpenROAD
   flow, at one corner.
 - The noise figure is a .noise estimate of the LNA loaded by the mixer and

@@ -919,7 +919,49 @@ side, 3.0), the IIP3 read the same at both levels (-7.56 and -7.71 dBm), so
 the -34 dBm figures hold and the lower level was the one at fault. The
 committed record takes -34 and -28 dBm:
 
-@TWOTONE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone
+     - Fundamental, I lower side
+     - Worst IM3
+     - IIP3, worst side
+   * - tt
+     - -34 dBm
+     - 0.124 V
+     - -52.6 dBc (I lower)
+     - -7.71 dBm
+   * - tt
+     - -28 dBm
+     - 0.222 V
+     - -26.7 dBc (I upper)
+     - -14.65 dBm
+   * - ss_hot
+     - -34 dBm
+     - 0.119 V
+     - -44.2 dBc (I lower)
+     - -11.88 dBm
+   * - ss_hot
+     - -28 dBm
+     - 0.204 V
+     - -22.7 dBc (I upper)
+     - -16.65 dBm
+
+From -34 to -28 dBm the worst side's IM3 grew 5.1 dB per dB at tt and 4.1 dB
+per dB at ss_hot, and the fundamentals lost 0.9 and 1.3 dB. Two tones of
+equal size peak at twice one tone's amplitude, so at -28 dBm each output
+swings about 0.22 V below its rest at tt, into the triode region of the
+second stage, and the figures there are clipping, not a cubic. At ss_hot the
+second stage has only about 89 mV of room below VDD/4 even after attempt 2,
+and the two-tone peak at -34 dBm (about 0.12 V a side) already reaches it,
+which may be why the lower side there reads 10 dB worse than the upper. So
+with this integration accuracy no pair of levels was found whose IM3 grows
+at 3 dB per dB at both corners: below -34 dBm the products sink into the
+integration error, and above it the outputs clip. We read the IIP3 at
+-34 dBm. A run with reltol 1e-4 would lower the error floor at about two to
+three times the CPU, and is left with the model's gap on
+``signoff/pending``.
 
 The model reads -2.18 dBm at tt and -7.74 dBm at ss_hot on the same cells,
 so it is 5.5 and 4.1 dB optimistic, more than the 2 dB we allow. Two facts
@@ -946,7 +988,7 @@ LO running, and its TIA coefficient from two tones. A two-tone block run of
 the LNA and mixer needs about 1 us of running LO at each corner, which the
 model bench can't carry in CI, so the term is left for later work and the
 gap stands on ``signoff/pending``. The stretch row is met on transistors
-too, at @TWOTONE_SSHOT@ dBm at ss_hot. Runs: ``make two-tone`` with -40 and
+too, at -11.88 dBm at ss_hot and -34 dBm a tone. Runs: ``make two-tone`` with -40 and
 -34 dBm on commit ed5e6c7 and with -34 and -28 dBm on commit 261bba0, whose
 analog cells are the same; the model bench through ``signoff sim`` at tt and
 ss_hot on commit a6391a3; a copy of the model's TIA block run with two
