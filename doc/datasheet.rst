@@ -205,7 +205,8 @@ what was simulated:
 - The noise figure is a .noise estimate of the LNA loaded by the mixer and
   the TIA with one LO phase held on, because ngspice has no periodic noise
   analysis. The LNA's devices are the kit's RF MOS. The receiver's noise at
-  baseband is not estimated.
+  baseband is not simulated yet, and the design notes give a hand estimate
+  (about 6.9 dB at tt, single sideband).
 - The LO drive power is what the receive testbench's four LO sources spend
   behind their 50 ohm (3.10 mW at tt). A CMOS driver from a supply would
   spend 4 C VDD^2 f into the four pins, about 5.6 mW at tt with 184 fF each,
