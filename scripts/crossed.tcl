@@ -147,24 +147,26 @@ proc crossed::record {commit date logs runs corners benches} {
     return [list [join $text \n]\n $gaps]
 }
 
+# Writes a record as {text gaps}. A record with gaps is still written, so
+# that it shows them, and then fails.
+proc crossed::save {path record} {
+    lassign $record text gaps
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+    if {[llength $gaps]} {
+        error "the record $path has gaps: [join $gaps {; }]"
+    }
+}
+
 if {[info exists ::argv0] && [file tail $::argv0] eq "crossed.tcl"} {
     if {[llength $::argv] != 7} {
         puts stderr "usage: tclsh scripts/crossed.tcl RECORD COMMIT DATE LOGS RUNS CORNERS BENCHES"
         exit 2
     }
     lassign $::argv path commit date logs runs corners benches
-    if {[catch {crossed::record $commit $date $logs $runs $corners $benches} result]} {
-        puts stderr "Error: $result"
-        exit 1
-    }
-
-    # A record with gaps is still written, so that it shows them, but the target fails.
-    lassign $result text gaps
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-    if {[llength $gaps]} {
-        puts stderr "Error: the record $path has gaps: [join $gaps {; }]"
+    if {[catch {crossed::save $path [crossed::record $commit $date $logs $runs $corners $benches]} message]} {
+        puts stderr "Error: $message"
         exit 1
     }
 }

@@ -169,18 +169,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "two_tone.tcl"} {
         exit 2
     }
     lassign $::argv path commit date runs corners levels
-    if {[catch {two_tone::record $commit $date $runs $corners $levels} result]} {
-        puts stderr "Error: $result"
-        exit 1
-    }
-
-    # A record with gaps is still written, so that it shows them, but the target fails.
-    lassign $result text gaps
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-    if {[llength $gaps]} {
-        puts stderr "Error: the record $path has gaps: [join $gaps {; }]"
+    if {[catch {crossed::save $path [two_tone::record $commit $date $runs $corners $levels]} message]} {
+        puts stderr "Error: $message"
         exit 1
     }
 }

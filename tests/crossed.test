@@ -134,6 +134,26 @@ test record-garbled-log {a run log with a garbled figure fails the record} -setu
     file delete -force $folder
 } -returnCodes error -match glob -result {*run.log: line 3 gives '6.42e+00x' for idd_ma}
 
+test save-gaps {a record with gaps is written whole and then fails} -setup {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_save_[pid].txt]
+} -body {
+    set code [catch {crossed::save $path [list "line one\nline two\n" {{beta hot: no figure}}]} message]
+    list $code $message [crossed::read_text $path]
+} -cleanup {
+    file delete -force $path
+} -match glob -result {1 {the record * has gaps: beta hot: no figure} {line one
+line two
+}}
+
+test save-whole {a record without gaps is written and passes} -setup {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_save_[pid].txt]
+} -body {
+    crossed::save $path [list "line one\n" {}]
+    crossed::read_text $path
+} -cleanup {
+    file delete -force $path
+} -result "line one\n"
+
 test record-no-commit {a record without a commit fails} -body {
     crossed::record "" 2026-12-20 $logs $runs hot alpha
 } -returnCodes error -result {no commit is given for the record}
