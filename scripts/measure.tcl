@@ -701,14 +701,7 @@ proc measure::index_before {times time} {
 # products are fitted with the rest, because the tones are not orthogonal
 # over 1 us and whatever the fit leaves out moves the IM3 by several dB.
 proc measure::two_tone {table low high available period from span} {
-    if {$high <= $low} {
-        error "the high tone must lie above the low tone"
-    }
-    set lower [expr {2.0 * $low - $high}]
-    set upper [expr {2.0 * $high - $low}]
-    if {$lower <= 0} {
-        error "the lower IM3 product falls at or below DC"
-    }
+    lassign [im3_products $low $high] lower upper
     set sums [list [expr {3.0 * $low}] [expr {2.0 * $low + $high}] [expr {$low + 2.0 * $high}] [expr {3.0 * $high}]]
     set input [available_dbm $available]
     set times [column $table time]
@@ -1031,17 +1024,22 @@ proc measure::available_dbm {amplitude} {
     return [expr {10.0 * log10($amplitude ** 2 / (2.0 * 50.0) / 1e-3)}]
 }
 
-# Input IP3 of a two-tone output, each tone at 'available' volts: the worse of
-# the two sides, each from its own tone and the IM3 product beside it.
-proc measure::iip3 {times values low high available} {
+# Frequencies of the third-order difference products {2 low - high, 2 high - low}.
+proc measure::im3_products {low high} {
     if {$high <= $low} {
         error "the high tone must lie above the low tone"
     }
-    set lower_product [expr {2.0 * $low - $high}]
-    set upper_product [expr {2.0 * $high - $low}]
-    if {$lower_product <= 0} {
+    set lower [expr {2.0 * $low - $high}]
+    if {$lower <= 0} {
         error "the lower IM3 product falls at or below DC"
     }
+    return [list $lower [expr {2.0 * $high - $low}]]
+}
+
+# Input IP3 of a two-tone output, each tone at 'available' volts: the worse of
+# the two sides, each from its own tone and the IM3 product beside it.
+proc measure::iip3 {times values low high available} {
+    lassign [im3_products $low $high] lower_product upper_product
     lassign [tones $times $values [list $low $high $lower_product $upper_product]] \
         low_amplitude high_amplitude lower_amplitude upper_amplitude
     if {$lower_amplitude <= 0 || $upper_amplitude <= 0} {
