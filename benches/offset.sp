@@ -32,10 +32,8 @@ CLIN oin 0 2p
 CLQP oqp 0 2p
 CLQN oqn 0 2p
 
-.op
-
 .control
-run
+op
 let vos_i_mv = (v(oip)-v(oin))*1e3
 let vos_q_mv = (v(oqp)-v(oqn))*1e3
 let vcm_out_v = (v(oip)+v(oin))/2

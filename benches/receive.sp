@@ -11,7 +11,7 @@ Subvane receive: RF tone 4 MHz above a running LO, whole receiver on transistors
 .param flo=5.25e9 period={1/flo} edge=20p
 .param frf={flo+4e6}
 .param emf={sqrt(8*50*100e-9)}    ; -40 dBm available from 50 ohm
-.param tstop=180n
+.param tstop=170n
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
@@ -68,25 +68,25 @@ run
 let pdd = -i(VDD)*v(vdd)
 let pddlo = -i(VDDLO)*v(vdd)
 let pdrive = (v(lo0)*(v(lo0)-v(lob0))+v(lo90)*(v(lo90)-v(lob90))+v(lo180)*(v(lo180)-v(lob180))+v(lo270)*(v(lo270)-v(lob270)))/50
-meas tran pcore avg pdd from=60n to=180n
-meas tran plo avg pddlo from=60n to=180n
-meas tran pin avg pdrive from=60n to=180n
+meas tran pcore avg pdd from=60n to=170n
+meas tran plo avg pddlo from=60n to=170n
+meas tran pin avg pdrive from=60n to=170n
 let power_mw = (pcore+plo)*1e3
 let lo_mw = plo*1e3
 let lo_drive_mw = pin*1e3
 print power_mw lo_mw lo_drive_mw
 
 * SWITCH GATES, LAST 20 LO PERIODS
-meas tran peak0   max v(xrx.g0)   from=176.19n to=180n
-meas tran peak90  max v(xrx.g90)  from=176.19n to=180n
-meas tran peak180 max v(xrx.g180) from=176.19n to=180n
-meas tran peak270 max v(xrx.g270) from=176.19n to=180n
+meas tran peak0   max v(xrx.g0)   from=166.19n to=170n
+meas tran peak90  max v(xrx.g90)  from=166.19n to=170n
+meas tran peak180 max v(xrx.g180) from=166.19n to=170n
+meas tran peak270 max v(xrx.g270) from=166.19n to=170n
 * lower of two values is (a + b - |a - b|) / 2
 let peak_i = (peak0 + peak180 - abs(peak0 - peak180))/2
 let peak_q = (peak90 + peak270 - abs(peak90 - peak270))/2
 let gate_peak_v = (peak_i + peak_q - abs(peak_i - peak_q))/2
 let vt = v(gate_on) - 0.1 - v(xrx.vcm)
-meas tran vt_switch_v avg vt from=60n to=180n
+meas tran vt_switch_v avg vt from=60n to=170n
 print gate_peak_v
 
 * The post reads each gate's time above VCM + VT + 0.1 V from its crossings.

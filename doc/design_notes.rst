@@ -843,64 +843,70 @@ signoff/subvane.toml receive --corner ss_cold`` on b38f030, on b38f030 with
 the LNA and coils of 21b28c8, and 60 ns copies of the bench on b38f030 and
 with the cells of commit a6391a3, none of the copies kept.
 
-Receive and chain runs cut to 180 ns
+Receive and chain runs cut to 170 ns
 ------------------------------------
 
 The receive bench and the model's full-chain transient simulate the same
 receiver, and both spent their first 140 ns waiting for the start
 transient. Averaged over whole LO periods, that transient is one decaying
-exponential, with a time constant of 12 ns (ff_cold) to 28 ns (ss_hot) on
+exponential, with a time constant of 11 ns (ff_cold) to 28 ns (ss_hot) on
 the present design, and a third harmonic of the tone (about 0.09 mV at
 ss_hot) rides on it. Both runs now fit the tone, its third harmonic, an
 offset and the decay together, with the decay's time constant found by a
 search, on LO-period means from 20 ns to the end (``measure::tone_decay``).
 
 On 240 ns copies of the receive bench at the five corners, the fit from
-20 ns read the gains below against the same fit to 240 ns. A run to 160 ns
-missed the 0.05 dB we allow at ss_cold, ff_hot and ff_cold, and from a later
-start it failed at ff_cold, where the decay's time constant ran to the edge
-of its range. The outputs carry about 0.3 mV of slow integration error
-(reltol 1e-3 on a 0.3 V output), which a short window cannot average away.
-The runs therefore stop at 180 ns.
+20 ns read the gains below against the same fit to 240 ns. The runs first
+stopped at 180 ns and now stop at 170 ns, which keeps every gain within
+the 0.05 dB we allow. A run to 160 ns missed it at ff_cold, and on the
+cells of commit a6391a3 its fit from a later start failed there, where the
+decay's time constant ran to the edge of its range. The outputs carry about
+0.3 mV of slow integration error (reltol 1e-3 on a 0.3 V output), which a
+short window cannot average away. The quadrature at 170 ns lies within
+0.13 degrees of the fit to 240 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - To 160 ns, I and Q
+     - To 170 ns, I and Q
      - To 180 ns, I and Q
-     - Fit from 140 ns on 240 ns, against 180 ns
    * - tt
      - 0.001, -0.001 dB
+     - -0.001, 0.000 dB
      - -0.002, 0.000 dB
-     - 0.021, 0.010 dB
    * - ss_hot
      - -0.049, -0.001 dB
+     - -0.032, 0.000 dB
      - -0.020, 0.000 dB
-     - 0.042, 0.010 dB
    * - ss_cold
      - -0.034, -0.010 dB
+     - -0.023, -0.003 dB
      - -0.010, 0.000 dB
-     - 0.008, 0.029 dB
    * - ff_hot
      - 0.014, -0.015 dB
+     - 0.013, -0.012 dB
      - 0.009, -0.003 dB
-     - 0.002, -0.019 dB
    * - ff_cold
      - -0.056, -0.047 dB
+     - -0.032, 0.003 dB
      - -0.015, 0.004 dB
-     - 0.082, 0.022 dB
 
-The last column is the old fit from 140 ns on the 240 ns run less the new
-fit to 180 ns. At ff_cold the old fit read I and Q 0.07 dB apart on a
-circuit with no mismatch, where the new one reads them 0.01 dB apart. The
+Before the decay was fitted, the tone was fitted alone from 140 ns on a
+240 ns run. Against the new fit to 180 ns that read up to 0.082 dB higher
+(I at ff_cold), and at ff_cold it read I and Q 0.07 dB apart on a circuit
+with no mismatch, where the new fit reads them 0.01 dB apart. The
 trapezoidal rule saved only 7% of a 40 ns receive run at tt and moved the
-LO power by 1.2%, so the runs keep gear. Runs: a copy of the receive bench
-with 240 ns and the old fit through ``signoff sim`` at the five corners on
-the cells of commit a6391a3, read again by ``scripts/receive_window.tcl``,
-a 40 ns copy with each integration method at tt, and ``signoff sim
-signoff/subvane.toml receive model --corner ff_cold`` on commit 38b8c8a
-(24.954 dB, as the 180 ns column gives).
+LO power by 1.2%, so the runs keep gear. Through the whole 180 ns run at the
+five corners on commit f5acdfb it took 46.9 CPU minutes, moved the gain by
+up to 0.05 dB (ss_hot) and the gate on-time at ss_cold by 0.65 ps, and was
+not taken either. The power and gate readings now span 60 to 170 ns and the
+last 20 LO periods before 170 ns. Runs: a copy of the receive bench with
+240 ns through ``signoff sim`` at the five corners on commit f5acdfb, read
+by ``scripts/receive_window.tcl``, the same copy to 180 ns with the
+trapezoidal rule, a 40 ns copy with each integration method at tt, and the
+old fit's comparison on the cells of commit a6391a3.
 
 Model IIP3 against two tones on transistors
 -------------------------------------------
@@ -993,3 +999,30 @@ too, at -11.88 dBm at ss_hot and -34 dBm a tone. Runs: ``make two-tone`` with -4
 analog cells are the same; the model bench through ``signoff sim`` at tt and
 ss_hot on commit a6391a3; a copy of the model's TIA block run with two
 current tones, not kept.
+
+Offset runs solved their operating point twice
+----------------------------------------------
+
+The offset deck had both an ``.op`` line and a ``run`` in its control
+section. In batch mode ngspice ran the ``.op`` line once more after the
+control section and printed every node and every device parameter, 4.8 MB
+a run, which signoff then read for figures. The offset bench runs 450 times
+in CI (150 samples in each configuration and 150 for the TIA-load fault).
+The deck now has ``op`` in its control section and no analysis line. 30
+samples at tt took 48 s of CPU against 120 s before, with the same offsets.
+Runs: ``signoff sim signoff/subvane.toml offset --corner tt --samples 30``
+with each deck.
+
+Sequencer routing held up by one spacing violation
+--------------------------------------------------
+
+In the CI run of commit 261bba0 the sequencer's flow took 9.8 CPU minutes,
+8.9 of them in detailed routing. At a placement density of 0.6 the router
+was down to one Metal3 spacing violation after five iterations and cleared
+it only on the 19th, spending about a minute of wall time on each of its
+three stubborn-tile passes. The same placement gave the same violation in
+a second run. At 0.5 the router finished clean on its third iteration, as
+it did at 0.65 or at 20% core utilization, and the whole flow took 107 s
+of CPU. Slack moved by less than 10 ps (setup 15.026 ns, hold 0.124 ns).
+The flow now places at 0.5. Runs: ``make flow`` at 0.6, and copies of
+``flow/`` at each setting through the stock flow, not kept.

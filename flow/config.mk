@@ -18,7 +18,9 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 export CORE_UTILIZATION = 25
-export PLACE_DENSITY = 0.6
+# At 0.6 the detailed router spent four minutes on one Metal3 spacing
+# violation, which it cleared on its 19th iteration.
+export PLACE_DENSITY = 0.5
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the clock tree too.

@@ -5,13 +5,13 @@ namespace eval measure {
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0
 
-    # The receive and chain runs stop at 180 ns and fit their tone from 20 ns,
+    # The receive and chain runs stop at 170 ns and fit their tone from 20 ns,
     # on the decay of the start transient. Each channel is first averaged over
     # whole LO periods to take out the LO ripple. The third harmonic (0.09 mV
     # at ss_hot) is fitted beside the tone, because over a 120 ns window it
-    # would otherwise move the I gain there by 0.06 dB. Shorter runs read up
-    # to 0.06 dB off at ss_cold and ff_hot, and the fit failed at ff_cold,
-    # where the output carries about 0.3 mV of slow integration error.
+    # would otherwise move the I gain there by 0.06 dB. A 160 ns run read up
+    # to 0.056 dB off at ff_cold, where the output carries about 0.3 mV of
+    # slow integration error.
     variable receive_from 20e-9
     variable start_transient {lo 5.25e9 shortest 4e-9 longest 120e-9 harmonics 3}
 }

@@ -7,7 +7,7 @@ namespace eval model {
     variable band 5e-3
     variable tone 4e6
     variable available [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}]
-    # The chain runs to 180 ns like the receive bench, and its tone is fitted
+    # The chain runs to 170 ns like the receive bench, and its tone is fitted
     # in the same way from the same time.
     variable chain_from $measure::receive_from
     variable two_tone [expr {sqrt(8.0 * 50 * 1e-6) / 2.0}]

@@ -4,7 +4,7 @@ Subvane model block run: whole receiver on transistors, RF tone 4 MHz above a ru
 .param flo=5.25e9 period={1/flo} edge=20p
 .param frf={flo+4e6}
 .param emf={sqrt(8*50*100e-9)}    ; -40 dBm available from 50 ohm
-.param tstop=180n
+.param tstop=170n
 
 * SUPPLIES AND ENABLES
 VDD vdd 0 {vdd}
