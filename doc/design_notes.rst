@@ -1024,5 +1024,23 @@ three stubborn-tile passes. The same placement gave the same violation in
 a second run. At 0.5 the router finished clean on its third iteration, as
 it did at 0.65 or at 20% core utilization, and the whole flow took 107 s
 of CPU. Slack moved by less than 10 ps (setup 15.026 ns, hold 0.124 ns).
-The flow now places at 0.5. Runs: ``make flow`` at 0.6, and copies of
+The flow now places at 0.5, and in the CI run of commit 70420a1 it took
+1.2 CPU minutes with hold slack of 0.124 ns. Runs: ``make flow`` at 0.6, and copies of
 ``flow/`` at each setting through the stock flow, not kept.
+
+CPU time grows with the machine's load
+--------------------------------------
+
+The CI run of commit 70420a1 took 277.8 CPU minutes against 278.6 for
+261bba0, although the sequencer's flow and the offset runs saved about
+15 CPU minutes between them and the receive and chain runs lost 10 ns each.
+The wakeup deck did not change and computed the same number of time points
+at every corner (103348 at tt), yet its five runs took 99 minutes against
+85. A 5 ns copy of the receive deck took 14.4 s of CPU with three of the
+machine's eight cores busy and 15.3 to 18.9 s (17.5 s on average) with six
+copies beside it. The machine's cores share caches and memory, so a run's
+CPU time grows by about a fifth when every core is loaded, and the 70420a1
+run, 10 minutes shorter than the 261bba0 run, kept them busier. CPU minutes
+from two CI runs on this machine are therefore only comparable within about
+20%. Runs: ``.ci/run`` on 70420a1 in a fresh clone, and the 5 ns copy alone
+and six at once, not kept.

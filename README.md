@@ -22,15 +22,15 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 261bba0, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-21. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 70420a1, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-21. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
 
 <!-- BEGIN RESULTS TABLE, written by make datasheet -->
 
-Figures of the run of commit 261bba0 on 2026-12-21, as in the datasheet.
+Figures of the run of commit 70420a1 on 2026-12-21, as in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain at 4 MHz, differential, extracted core | at least 22 dB | 24.33 dB | ss_cold | met |
+| Conversion gain at 4 MHz, differential, extracted core | at least 22 dB | 24.32 dB | ss_cold | met |
 | LNA noise figure at 5.25 GHz by .noise, loaded by the mixer and TIA with one LO phase on | at most 4 dB | 2.949 dB | ss_hot | met |
 | I output offset before trim, 3 sigma, LO stopped, extracted core | -12 to 12 mV | -6.265 mV | ff_cold, 3sigma of 30 samples | met |
 | Q output offset before trim, 3 sigma, LO stopped, extracted core | -12 to 12 mV | 5.196 mV | ff_cold, 3sigma of 30 samples | met |
@@ -42,15 +42,15 @@ Figures of the run of commit 261bba0 on 2026-12-21, as in the datasheet.
 | IIP3, two tones 500 kHz apart near 4 MHz, model | at least -15 dBm | -7.745 dBm | ss_hot | met (stretch) |
 | S11 over 5.15 to 5.35 GHz, schematic | at most -10 dB | -14.69 dB | ff_cold | met (stretch) |
 | Main function on transistors at typical: an RF tone 4 MHz above the LO converted to I and Q | at least 22 dB | 25.92 dB | tt | met |
-| Main function on transistors at every corner: phase of Q relative to I for an RF tone above the LO | 80 to 100 deg | 89.96 deg | ss_hot | met |
+| Main function on transistors at every corner: phase of Q relative to I for an RF tone above the LO | 80 to 100 deg | 90.11 deg | ff_cold | met |
 | TIA differential loop phase margin against the mixer | at least 45 deg | 66.02 deg | ff_hot | met |
 | TIA common-mode loop phase margin against the mixer | at least 45 deg | 90.74 deg | ff_cold | met |
 | Beta-multiplier bias start-up from the zero-current state | at most 500 ns | 111.8 ns | ss_cold | met |
-| Model conversion gain against the transistors at 4 MHz | at most 1 dB | 0.1457 dB | ff_hot | met |
+| Model conversion gain against the transistors at 4 MHz | at most 1 dB | 0.1544 dB | ff_hot | met |
 | Sequencer self-checking bench around the model, failed checks | at most 0 | 0 | tt | met |
 | Sequencer reset test in Icarus, unknown outputs after reset | at most 0 | 0 | tt | met |
 | Sequencer setup slack at slow and fast with a 5% derate | at least 0 ns | 15.03 ns | tt | met |
-| Sequencer hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1251 ns | tt | met |
+| Sequencer hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1241 ns | tt | met |
 | Sequencer routed with no violation | at most 0 | 0 | tt | met |
 | READY rises only once every output is within 5 mV of its final value | at least 0 ns | 145.9 ns | ss_cold | met |
 | TIA outputs within 5 mV of their final values after a start from both rails, clamp released | at most 1000 ns | 324.5 ns | ss_cold | met |
@@ -59,15 +59,15 @@ Figures of the run of commit 261bba0 on 2026-12-21, as in the datasheet.
 
 <!-- END RESULTS TABLE -->
 
-The receiver trades the first cut's surplus gain for linearity. Each Rf is 0.9 kohm instead of 1.585 kohm, with Cf of 14 array units (17.5 pF) instead of 8 to hold the pole, and the TIA's second stage and the first-stage loads that it mirrors run at half their former current density, which gives the outputs about 30 mV more room below VDD/4 at ss_hot. The gain now reads 24.33 dB at ss_cold to 26.82 dB at ff_hot (29.16 to 31.19 dB before), and the model's IIP3 -7.74 dBm at ss_hot (-16.93 dBm before) to 0.81 dBm at ss_cold. The hand analysis, the two attempts and the noise that the lower Rf costs are in `doc/design_notes.rst`.
+The receiver trades the first cut's surplus gain for linearity. Each Rf is 0.9 kohm instead of 1.585 kohm, with Cf of 14 array units (17.5 pF) instead of 8 to hold the pole, and the TIA's second stage and the first-stage loads that it mirrors run at half their former current density, which gives the outputs about 30 mV more room below VDD/4 at ss_hot. The gain now reads 24.32 dB at ss_cold to 26.82 dB at ff_hot (29.16 to 31.19 dB before), and the model's IIP3 -7.74 dBm at ss_hot (-16.93 dBm before) to 0.81 dBm at ss_cold. The hand analysis, the two attempts and the noise that the lower Rf costs are in `doc/design_notes.rst`.
 
 signoff/rx_core.toml ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, its offset row met at every corner (-6.27 mV at ff_cold), and the extracted capacitance of the four LO gate lines and of the four mixer nodes within 0.46% and 0.041% of each other at worst (the rows allow 2%). The core is now 387 um by 467 um, with 110 MIM units in its array.
 
 The I/Q phase row is taken for the worse sideband, |b| + |s| for baseband phase error b and LO skew s. Its worst sample reads 1.207 degree (ss_hot, sample 26).
 
-The LNA noise figure reads 1.37 dB (ff_cold) to 2.95 dB (ss_hot) on the kit's RF MOS, against the 4 dB row: 1.98 dB at tt, 2.95 dB at ss_hot, 1.79 dB at ss_cold, 2.24 dB at ff_hot and 1.37 dB at ff_cold. It is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 2.86 to 4.38 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not simulated yet. By hand the lower Rf raises it by about 1.3 dB at tt, where the TIA's own noise already outweighs the LNA's.
+The LNA noise figure reads 1.37 dB (ff_cold) to 2.95 dB (ss_hot) on the kit's RF MOS, against the 4 dB row: 1.98 dB at tt, 2.95 dB at ss_hot, 1.79 dB at ss_cold, 2.24 dB at ff_hot and 1.37 dB at ff_cold. It is taken on the current that the LNA delivers through Cc. Taken on the RF node voltage, which also counts the on switch's own channel noise, it reads 2.86 to 4.38 dB over the corners (`nf_rf_node_db`). The receiver's baseband noise is not simulated yet. By hand the lower Rf raises it by about 0.9 dB at tt (to about 6.9 dB single sideband), where the TIA's own noise already outweighs the LNA's.
 
-The receive bench also prints the switch gate drive and the LO power. Its post now reads each gate's time above VCM + VT + 0.1 V from interpolated crossings, because ngspice's integral of the comparison counted whole time steps of about 3.7 ps. At tt the gates peak at 1.29 V and stay above that level for 50.4 ps of each period, with 6.30 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above it for 30.6 ps, just over the 30 ps first budgeted for it. The bench's four LO sources spend 3.10 mW behind their 50 ohm at tt (`lo_drive_mw`), which no supply row sees. A CMOS driver from a supply would spend 4 C VDD^2 f, about 5.6 mW with the 184 fF pins, a hand estimate.
+The receive bench also prints the switch gate drive and the LO power. Its post now reads each gate's time above VCM + VT + 0.1 V from interpolated crossings, because ngspice's integral of the comparison counted whole time steps of about 3.7 ps. At tt the gates peak at 1.29 V and stay above that level for 50.3 ps of each period, with 6.30 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above it for 30.5 ps, just over the 30 ps first budgeted for it. The bench's four LO sources spend 3.10 mW behind their 50 ohm at tt (`lo_drive_mw`), which no supply row sees. A CMOS driver from a supply would spend 4 C VDD^2 f, about 5.6 mW with the 184 fF pins, a hand estimate.
 
 The wake-up is 0.487 us at every corner: READY rises at count 22, 145.9 ns (ss_cold) to 186.8 ns (ff_hot) after the outputs settle. The wider second stage settles 7 ns later at ss_cold than before, so the margin there is 4 ns under the 150 ns that the design aims for, which `signoff/pending` lists.
 
@@ -118,18 +118,20 @@ Measured in the same CI run, on a machine with 8 cores, with one ngspice thread 
 
 | Bench | One run | Runs in CI |
 |---|---|---|
-| wakeup | 1060 s at tt (877 to 1110 s over the corners) | 5 |
-| model | 726 s at tt (644 to 917 s) | 5 |
-| receive | 556 s at tt (540 to 676 s) | 5 |
-| powerdown | 269 s at ff_hot | 1 |
-| startup | 70 s at tt (70 to 82 s) | 5 |
-| tia_loop | 14 s at tt (14 to 28 s) | 5, and 5 more for the Miller fault (10 to 21 s) |
-| lo_buffer_pulse | 17 s at ff_cold | 1 |
-| model_offset | 15 to 17 s | 5, and 5 more for the TIA-load fault (12 to 15 s) |
-| iq | 6 to 15 s a sample | 150 |
-| offset | 1 to 5 s a sample (1 to 6 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (1 to 5 s) |
-| lna_noise, s11 | 1 to 3 s | 5 each |
+| wakeup | 1238 s at tt (1033 to 1303 s over the corners) | 5 |
+| model | 791 s at tt (749 to 930 s) | 5 |
+| receive | 593 s at tt (533 to 695 s) | 5 |
+| powerdown | 296 s at ff_hot | 1 |
+| startup | 79 s at tt (74 to 85 s) | 5 |
+| tia_loop | 13 s at tt (12 to 30 s) | 5, and 5 more for the Miller fault (12 to 28 s) |
+| lo_buffer_pulse | 19 s at ff_cold | 1 |
+| model_offset | 16 to 19 s | 5, and 5 more for the TIA-load fault (15 to 18 s) |
+| iq | 5 to 16 s a sample | 150 |
+| offset | 3 s or less a sample (4 s or less on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (1 to 3 s) |
+| lna_noise, s11 | 1 to 5 s | 5 each |
 | core_caps | 1 s or less | 5 |
-| sequencer, flow | 2 s or less | 1 each, and 1 more sequencer run for the READY fault |
+| sequencer, flow | 3 s or less | 1 each, and 1 more sequencer run for the READY fault |
 
-The whole CI run took 56.0 minutes of wall-clock time and 278.6 CPU minutes (`/usr/bin/time` around `.ci/run`, user and system time), against 56.7 and 298.7 minutes for commit dbb40e8 on this machine. signoff/subvane.toml took 38 minutes for its rows and 6 minutes for the four faults. The longest run was the wakeup run at ff_cold, 18.5 minutes. The run is within the hard bounds of 60 minutes on 8 cores and 25 minutes for one run, and misses the target of 190 CPU minutes and 30 minutes on 8 cores, which stays on `signoff/pending`. It also misses the 250 CPU minutes that this cycle aimed for. The receive and chain runs now stop at 180 ns and fit their tone from 20 ns with the start transient, which cut the receive bench from 807 to 556 s at tt and the model from 852 to 726 s. A stop at 160 ns read the gain up to 0.056 dB off at ff_cold, and its fit failed there from a later start, so the runs keep 180 ns. The wakeup, model and receive runs with a running LO still take 198 of the 279 CPU minutes. Each bench's `minutes` is at least three times its longest run here. While this run went on, the two-tone and 5 us wake-up records ran beside it at the lowest scheduling priority.
+The whole CI run took 45.7 minutes of wall-clock time and 277.8 CPU minutes (`/usr/bin/time` around `.ci/run`, user and system time), against 56.0 and 278.6 minutes for commit 261bba0 and 56.7 and 298.7 minutes for commit dbb40e8 on this machine. signoff/subvane.toml took 40 minutes for its rows and 2.6 minutes for the four faults. The longest run was the wakeup run at ff_cold, 21.7 minutes. The run is within the hard bounds of 60 minutes on 8 cores and 25 minutes for one run, and misses the target of 190 CPU minutes and 30 minutes on 8 cores, which stays on `signoff/pending`. It also misses the 250 CPU minutes that this cycle aimed for.
+
+Three cuts went into this run. The sequencer's flow now places at a density of 0.5, where the router finishes on its third iteration, and took 1.2 CPU minutes against 9.8. The offset deck solves its operating point once instead of twice and no longer prints every device (30 samples at tt took 48 s of CPU against 120 s). The receive and chain runs stop at 170 ns instead of 180 ns, with every gain within 0.033 dB of a fit to 240 ns. They were outweighed by the machine itself. The wakeup deck, which did not change, computed the same number of time points at every corner as in the run of 261bba0, and its five runs took 99 minutes against 85, and a 5 ns copy of the receive deck took 14.4 s of CPU with three of the eight cores busy and 15.3 to 18.9 s with all eight busy. The CPU time of a run on this machine therefore grows by about a fifth when every core is loaded, and this run kept the cores busier than the last, so it also ended 10 minutes sooner. The wakeup, model and receive runs with a running LO took 218 minutes of run time, most of the 278 CPU minutes. Each bench's `minutes` is at least three times its longest run here. While this run went on, the 5 us wake-up record ran beside it at the lowest scheduling priority.
