@@ -741,6 +741,9 @@ IIP3 rose to -7.73 dBm, past the -10 dBm goal. The first-stage nodes sit
 64 mV lower (0.334 V at ss_hot), which the input pair's drains take easily.
 Attempt 2 is kept.
 
+With the receive run stopped at 170 ns, the CI run of commit 70420a1 reads
+the kept design's gain as 24.32 dB at ss_cold, 25.92 at tt, 25.57 at ss_hot,
+26.82 at ff_hot and 24.94 at ff_cold, and the same model IIP3.
 Runs: the model bench through ``signoff sim signoff/subvane.toml model
 --schematic`` at ss_hot and ss_cold (attempt 1) and at ss_hot (attempt 2),
 the CI run of commit 261bba0 for attempt 2 on the extracted core,
@@ -838,7 +841,8 @@ not by anything the header or the precharge changed, and the block bench's
 0.3 ps is the change the header made. The receive bench now writes each
 gate's margin over VCM + VT + 0.1 V and its post interpolates every crossing
 (``measure::time_above``). In the CI run of commit 261bba0 the gates stay above
-that level for 30.56 ps of each period at ss_cold. Runs: ``signoff sim
+that level for 30.56 ps of each period at ss_cold, and in the CI run of
+commit 70420a1, whose receive runs stop at 170 ns, for 30.52 ps. Runs: ``signoff sim
 signoff/subvane.toml receive --corner ss_cold`` on b38f030, on b38f030 with
 the LNA and coils of 21b28c8, and 60 ns copies of the bench on b38f030 and
 with the cells of commit a6391a3, none of the copies kept.
