@@ -107,12 +107,16 @@ crossed:
 # LONG WAKE-UP RECORD
 # Runs to 5 us after EN at tt and ss_cold. The figures, drift_i_mv and
 # drift_q_mv among them, go into runs/wakeup_long.txt, which is committed.
+# The bench reads the extracted core, so the layout comes first. A corner
+# whose figures are missing stays in the record as signoff's own line, and
+# the target fails.
 
-wakeup-long: rtl
+wakeup-long: rtl layout
 	commit=$$(git rev-parse --short HEAD); \
 	signoff sim runs/wakeup_long.toml wakeup_long --corner tt,ss_cold --at tstop=5.06u | tee build/wakeup_long.log; \
 	{ echo "# make wakeup-long at commit $$commit, $$(date -u +%Y-%m-%d)"; \
-	  grep -E '^wakeup_long (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt
+	  grep -E '^wakeup_long (tt|ss_cold)' build/wakeup_long.log; } > runs/wakeup_long.txt; \
+	test $$(grep -c 'drift_q_mv=' runs/wakeup_long.txt) -eq 2
 
 # TWO-TONE RECORD
 # Two tones 4.0 and 4.5 MHz above the LO at LOW and HIGH dBm each, on
