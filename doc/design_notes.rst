@@ -1048,3 +1048,36 @@ run, 10 minutes shorter than the 261bba0 run, kept them busier. CPU minutes
 from two CI runs on this machine are therefore only comparable within about
 20%. Runs: ``.ci/run`` on 70420a1 in a fresh clone, and the 5 ns copy alone
 and six at once, not kept.
+
+Operating points found by gmin stepping
+---------------------------------------
+
+Each iq sample solves five operating points, one for each held switch and
+one before its 0.92 ns transient, and ngspice finds every one of them by
+dynamic gmin stepping after its direct Newton iteration fails: about 530
+iterations each, 1.1 s of CPU, which is about half of an 11 s sample at
+ss_cold (the transient itself took 1900 iterations). The offset bench's one
+operating point takes 600 to 750 iterations. Skipping the direct attempt
+(``noopiter``), a larger gmin factor, source stepping or 400 direct
+iterations all took as long or longer. A nodeset of every node from the
+sample's own solution converged in 5 iterations, and each later held-switch
+point in 12, with the same I/Q figures. Removing nodes from it one group at
+a time left ten that must stay set: the bench's threshold replica rep_g,
+whose current source drives an NMOS that is off at the zero start, the bias
+cell's nbias, ni, p1 and its compensation capacitor, both TIA tails, cm_q,
+di_p and VCM. The values do not carry from one corner to another: with tt's
+values for 21 of these nodes the first point took 375 iterations at ss_cold
+and 231 at ff_cold, and with tt's values for all 360 nodes 579 at ss_cold,
+where the mixer's RF node sits at 0.08 V against 0.24 V at tt. A nodeset
+that helps would be a table by corner, and it names nodes of the extracted
+core that move with every redraw, so none was added, and the operating
+points stay about half of the iq bench's cost. Runs: copies of the iq and
+offset decks through ``signoff sim`` with two samples at each corner, and
+those samples' decks by hand with ngspice's ``rusage``, on commit f91f794,
+not kept.
+
+The model bench at tt on the same commit spent 132 s in its block runs
+(mixer 84 s for four 6 ns runs with a running LO, LNA 28 s, TIA 7 s and
+9 s with the shunt, settle 5 s) and 447 s in its 170 ns chain, with three
+other ngspice runs beside it on the machine. Run: ``signoff sim
+signoff/subvane.toml model --corner tt``.
