@@ -1049,6 +1049,15 @@ from two CI runs on this machine are therefore only comparable within about
 20%. Runs: ``.ci/run`` on 70420a1 in a fresh clone, and the 5 ns copy alone
 and six at once, not kept.
 
+The CI run of commit f91f794, whose benches, decks and cells are those of
+70420a1, took 245.4 CPU minutes. For most of it the two runs of the 5 us
+wake-up record ran beside it at the lowest priority, so ten runs shared the
+eight cores, and the whole run still took 32 CPU minutes less than that
+of 70420a1. The machine therefore also varies by itself, by
+what its host carries, which no run here can see, and the CPU minutes of
+one CI run bound those of the next only to within about a fifth either
+way. Run: ``.ci/run`` on f91f794 in a fresh clone.
+
 Operating points found by gmin stepping
 ---------------------------------------
 

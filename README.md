@@ -22,11 +22,11 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 70420a1, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-21. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit f91f794, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-21. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
 
 <!-- BEGIN RESULTS TABLE, written by make datasheet -->
 
-Figures of the run of commit 70420a1 on 2026-12-21, as in the datasheet.
+Figures of the run of commit f91f794 on 2026-12-21, as in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -114,24 +114,24 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 
 ## Run times
 
-Measured in the same CI run, on a machine with 8 cores, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck or command to the last file that it wrote, read from the run folders.
+Measured in the same CI run, on a machine with 8 cores, with one ngspice thread per run and every run of a configuration sharing the cores. Times are wall-clock seconds of one run, from the start of its deck or command to the last file that it wrote, read from the run folders. For most of this run the two runs of the 5 us wake-up record ran beside it at the lowest scheduling priority, so ten runs shared the eight cores and the wall-clock times below are longer than the runs' CPU time.
 
 | Bench | One run | Runs in CI |
 |---|---|---|
-| wakeup | 1238 s at tt (1033 to 1303 s over the corners) | 5 |
-| model | 791 s at tt (749 to 930 s) | 5 |
-| receive | 593 s at tt (533 to 695 s) | 5 |
-| powerdown | 296 s at ff_hot | 1 |
-| startup | 79 s at tt (74 to 85 s) | 5 |
-| tia_loop | 13 s at tt (12 to 30 s) | 5, and 5 more for the Miller fault (12 to 28 s) |
-| lo_buffer_pulse | 19 s at ff_cold | 1 |
-| model_offset | 16 to 19 s | 5, and 5 more for the TIA-load fault (15 to 18 s) |
-| iq | 5 to 16 s a sample | 150 |
-| offset | 3 s or less a sample (4 s or less on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (1 to 3 s) |
-| lna_noise, s11 | 1 to 5 s | 5 each |
+| wakeup | 1330 s at tt (1112 to 1330 s over the corners) | 5 |
+| model | 863 s at tt (820 to 939 s) | 5 |
+| receive | 706 s at tt (679 to 851 s) | 5 |
+| powerdown | 349 s at ff_hot | 1 |
+| startup | 89 s at tt (85 to 93 s) | 5 |
+| tia_loop | 15 s at tt (14 to 32 s) | 5, and 5 more for the Miller fault (12 to 25 s) |
+| lo_buffer_pulse | 21 s at ff_cold | 1 |
+| model_offset | 16 to 21 s | 5, and 5 more for the TIA-load fault (14 to 18 s) |
+| iq | 8 to 23 s a sample | 150 |
+| offset | 5 s or less a sample (5 s or less on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (1 to 4 s) |
+| lna_noise, s11 | 2 to 5 s | 5 each |
 | core_caps | 1 s or less | 5 |
-| sequencer, flow | 3 s or less | 1 each, and 1 more sequencer run for the READY fault |
+| sequencer, flow | 1 s or less | 1 each, and 1 more sequencer run for the READY fault |
 
-The whole CI run took 45.7 minutes of wall-clock time and 277.8 CPU minutes (`/usr/bin/time` around `.ci/run`, user and system time), against 56.0 and 278.6 minutes for commit 261bba0 and 56.7 and 298.7 minutes for commit dbb40e8 on this machine. signoff/subvane.toml took 40 minutes for its rows and 2.6 minutes for the four faults. The longest run was the wakeup run at ff_cold, 21.7 minutes. The run is within the hard bounds of 60 minutes on 8 cores and 25 minutes for one run, and misses the target of 190 CPU minutes and 30 minutes on 8 cores, which stays on `signoff/pending`. It also misses the 250 CPU minutes that this cycle aimed for.
+The whole CI run of commit f91f794 took 49.5 minutes of wall-clock time and 245.4 CPU minutes (`/usr/bin/time` around `.ci/run`, user 14567.6 s and system 155.1 s), against 45.7 and 277.8 minutes for commit 70420a1, 56.0 and 278.6 minutes for commit 261bba0 and 56.7 and 298.7 minutes for commit dbb40e8 on this machine. signoff/subvane.toml took 43.6 minutes for its rows and 2.7 minutes for the four faults. The longest run was the wakeup run at tt, 22.2 minutes. The run is within the hard bounds of 60 minutes on 8 cores and 25 minutes for one run, and within the 250 CPU minutes that this cycle aimed for, and misses the target of 190 CPU minutes and 30 minutes on 8 cores, which stays on `signoff/pending`.
 
-Three cuts went into this run. The sequencer's flow now places at a density of 0.5, where the router finishes on its third iteration, and took 1.2 CPU minutes against 9.8. The offset deck solves its operating point once instead of twice and no longer prints every device (30 samples at tt took 48 s of CPU against 120 s). The receive and chain runs stop at 170 ns instead of 180 ns, with every gain within 0.033 dB of a fit to 240 ns. They were outweighed by the machine itself. The wakeup deck, which did not change, computed the same number of time points at every corner as in the run of 261bba0, and its five runs took 99 minutes against 85, and a 5 ns copy of the receive deck took 14.4 s of CPU with three of the eight cores busy and 15.3 to 18.9 s with all eight busy. The CPU time of a run on this machine therefore grows by about a fifth when every core is loaded, and this run kept the cores busier than the last, so it also ended 10 minutes sooner. The wakeup, model and receive runs with a running LO took 218 minutes of run time, most of the 278 CPU minutes. Each bench's `minutes` is at least three times its longest run here. While this run went on, the 5 us wake-up record ran beside it at the lowest scheduling priority.
+Commit f91f794 runs the same benches, decks and cells as commit 70420a1; it changes only the README, the design notes and the `wakeup-long` target. The 32 CPU minutes between the two runs are not a cut. A run's CPU time on this machine grows by about a fifth when every core is loaded, and this run shared its cores with two more runs yet took less CPU time, so the machine itself also ran faster this time, for reasons that it does not show. CPU minutes from two CI runs on this machine are only comparable within about 20% (design notes, CPU time grows with the machine's load). The 250 CPU minutes were met in this run, and a run as slow as that of 70420a1 would miss them again. The cuts that the 70420a1 run brought are these. The sequencer's flow places at a density of 0.5, where the router finishes on its third iteration, and took 1.2 CPU minutes against 9.8. The offset deck solves its operating point once instead of twice and no longer prints every device (30 samples at tt took 48 s of CPU against 120 s). The receive and chain runs stop at 170 ns instead of 180 ns, with every gain within 0.033 dB of a fit to 240 ns. The wakeup, model and receive runs with a running LO take most of the CPU time. Each bench's `minutes` is at least three times its longest run here; the powerdown bench's went from 15 to 20 and model_offset's from 1 to 2 after this run, whose slower runs under the shared load came within three times of them.
