@@ -73,7 +73,7 @@ The wake-up is 0.487 us at every corner: READY rises at count 22, 145.9 ns (ss_c
 
 The model's IIP3, a stretch row, reads -7.74 dBm at ss_hot, -5.54 dBm at ff_hot, -2.18 dBm at tt, -0.19 dBm at ff_cold and 0.81 dBm at ss_cold. Two tones on transistors with the extracted core (`make two-tone`, record in `runs/two_tone.txt`) read -7.71 dBm at tt and -11.88 dBm at ss_hot at -34 dBm a tone, so the row holds on transistors too, but the model is about 4 to 5.5 dB optimistic. At -28 dBm a tone the two-tone peaks clip the outputs, and at -40 dBm the products sink into the transient's integration error, so the record's IM3 slope is not the 3 dB per dB of a clean cubic. Block runs show why (the TIA's two-tone IM3 above its single-tone coefficient, and a third-order term of the LNA and switches with the LO running that the model lacks), and the gap stands on `signoff/pending`.
 
-The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) were run on commit b89c0e3, whose analog cells are those of this run, and every row of the blocks held at all eight crossings. The 5 us wake-up record (`runs/wakeup_long.txt`, `make wakeup-long`) was run on commit f91f794, whose analog cells and wakeup deck are those of this run, at tt and ss_cold. READY rose 167.75 ns (tt) and 145.76 ns (ss_cold) after the outputs settled, as in the sign-off runs, and between 1.2 us and the end of the run at 5.06 us the differential outputs moved by 22.6 uV (I) and -20.6 uV (Q) at tt and by less than 0.2 uV at ss_cold. Each run carries about 4.8 us of running LO, and they took 4.3 hours (tt) and 3.9 hours (ss_cold) of wall-clock time, one ngspice thread each, partly beside the CI run.
+The rows still open, and the parts not built yet, are listed in `signoff/pending` with their reasons. The crossed corners (`make crossed`, record in `runs/crossed.txt`) were run on commit b89c0e3, whose analog cells are those of this run, and every row of the blocks held at all eight crossings. The 5 us wake-up record (`runs/wakeup_long.txt`, `make wakeup-long`) was run on commit f91f794, whose analog cells and wakeup deck are those of this run, at tt and ss_cold. READY rose 167.75 ns (tt) and 145.76 ns (ss_cold) after the outputs settled (167.75 and 145.86 ns in the sign-off runs, which end sooner), and between 1.2 us and the end of the run at 5.06 us the differential outputs moved by 22.6 uV (I) and -20.6 uV (Q) at tt and by less than 0.2 uV at ss_cold. Each run carries about 4.8 us of running LO, and they took 4.3 hours (tt) and 3.9 hours (ss_cold) of wall-clock time, one ngspice thread each, partly beside the CI run.
 
 ## Using it
 
