@@ -1053,8 +1053,8 @@ The CI run of commit f91f794, whose benches, decks and cells are those of
 70420a1, took 245.4 CPU minutes. For most of it the two runs of the 5 us
 wake-up record ran beside it at the lowest priority, so ten runs shared the
 eight cores, and the whole run still took 32 CPU minutes less than that
-of 70420a1. The machine therefore also varies by itself, by
-what its host carries, which no run here can see, and the CPU minutes of
+of 70420a1. The machine therefore also varies by itself, for reasons
+that no run here shows, and the CPU minutes of
 one CI run bound those of the next only to within about a fifth either
 way. Run: ``.ci/run`` on f91f794 in a fresh clone.
 
@@ -1075,7 +1075,8 @@ a time left ten that must stay set: the bench's threshold replica rep_g,
 whose current source drives an NMOS that is off at the zero start, the bias
 cell's nbias, ni, p1 and its compensation capacitor, both TIA tails, cm_q,
 di_p and VCM. The values do not carry from one corner to another: with tt's
-values for 21 of these nodes the first point took 375 iterations at ss_cold
+values for 21 named nodes, nine of these ten among them (not the
+capacitor's inner node), the first point took 375 iterations at ss_cold
 and 231 at ff_cold, and with tt's values for all 360 nodes 579 at ss_cold,
 where the mixer's RF node sits at 0.08 V against 0.24 V at tt. A nodeset
 that helps would be a table by corner, and it names nodes of the extracted
