@@ -12,7 +12,7 @@ Subvane wake-up from EN, whole IP with the co-simulated sequencer, no RF
 .param flo=5.25e9 period={1/flo} edge=20p
 .param en_rise=60n
 .param lo_start=297n
-.param tstop=0.652u
+.param tstop=0.558u
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -30,8 +30,8 @@ REN en_source en 50
 
 * NO RF, LO FROM SHORTLY BEFORE CLAMP FALLS
 * BIAS_EN rises about 47 ns after EN, CLAMP falls 200 ns later and READY
-* 440 ns later, so the run ends 105 ns after READY with the final-value
-* window.
+* 440 ns later. The outputs settle about 150 ns before READY, so the run ends
+* 10.7 ns after it, with a 10 ns final-value window.
 RRF rf_in 0 50
 VLO0   lo0   0 pulse({vdd} 0 {lo_start+0.25*period} {edge} {edge} {period/4-edge} {period})
 VLO90  lo90  0 pulse({vdd} 0 {lo_start+0.50*period} {edge} {edge} {period/4-edge} {period})

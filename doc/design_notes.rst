@@ -1091,3 +1091,41 @@ The model bench at tt on the same commit spent 132 s in its block runs
 9 s with the shunt, settle 5 s) and 447 s in its 170 ns chain, with three
 other ngspice runs beside it on the machine. Run: ``signoff sim
 signoff/subvane.toml model --corner tt``.
+
+Wake-up final-value window cut to 10 ns
+---------------------------------------
+
+The wakeup run ended 105 ns after READY, and the final value of each output
+was its mean over that window. The outputs settle 146 to 187 ns before
+READY, so the window only averaged a waveform that had long stopped
+moving, at the price of 105 ns of running LO in every run. The run now ends
+10.7 ns after READY, and the post takes the final value over at least the
+last 10 ns.
+
+We cut each corner's wakeup.dat at READY plus a shorter window and read it
+again with the same post. Every settling time and READY margin stayed the
+same to the picosecond for windows from 5 to 75 ns. The final values moved
+as below against the 105 ns window, well inside the 0.2 mV that we allow
+(4% of the 5 mV settling band). ss_hot moves most, because its outputs still
+drift by about 0.1 mV over the last 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Worst differential DC (I, Q)
+     - Worst single output
+   * - 5 ns
+     - 0.099 mV (ss_hot, I)
+     - 0.116 mV (ss_hot)
+   * - 10 ns
+     - 0.092 mV (ss_hot, Q)
+     - 0.071 mV (ss_hot)
+   * - 20 ns
+     - 0.071 mV (ss_hot, Q)
+     - 0.053 mV (ss_hot)
+
+The 10 ns window keeps a factor of two to the tolerance and takes 95 ns off
+the 355 ns of running LO. Runs: the five wakeup runs of the CI run of
+commit 23c3602 in a fresh clone on this machine, each cut at READY plus the
+window and read by ``measure::wakeup``, not kept.

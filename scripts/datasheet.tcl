@@ -4,11 +4,17 @@ package require csv
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval datasheet {
-    # Benches that are not plain decks, by name, and what their figures come from.
+    # Figures of benches that are not plain decks, by pattern, and what they
+    # come from. A command bench that runs a deck of the project names it, so
+    # that its transistor figures are traced like those of a plain deck.
     variable command_sources {
-        model*     model
-        sequencer* {logic in Icarus}
-        flow*      {OpenROAD flow}
+        receive.model_* model
+        model*          model
+        sequencer.*     {logic in Icarus}
+        flow.*          {OpenROAD flow}
+    }
+    variable command_decks {
+        receive benches/receive.sp
     }
     variable readme_begin "<!-- BEGIN RESULTS TABLE, written by make datasheet -->"
     variable readme_end "<!-- END RESULTS TABLE -->"
@@ -127,10 +133,23 @@ proc datasheet::corner_names {config} {
 # extracted.
 proc datasheet::origin {config figure} {
     variable command_sources
+    variable command_decks
     set bench [lindex [split $figure .] 0]
+    foreach {pattern kind} $command_sources {
+        if {[string match $pattern $figure]} {
+            return $kind
+        }
+    }
     foreach entry [dict get $config bench] {
-        if {[dict get $entry name] ne $bench || ![dict exists $entry deck]} continue
-        set deck [measure::read_text [dict get $entry deck] deck]
+        if {[dict get $entry name] ne $bench} continue
+        if {[dict exists $entry deck]} {
+            set path [dict get $entry deck]
+        } elseif {[dict exists $command_decks $bench]} {
+            set path [dict get $command_decks $bench]
+        } else {
+            continue
+        }
+        set deck [measure::read_text $path deck]
         set drawn {}
         foreach cell [dict get $config cell] {
             if {![dict exists $cell extracted]} continue
@@ -143,11 +162,6 @@ proc datasheet::origin {config figure} {
             return "extracted [join $drawn {, }]"
         }
         return schematic
-    }
-    foreach {pattern kind} $command_sources {
-        if {[string match $pattern $bench]} {
-            return $kind
-        }
     }
     error "no source is known for the bench $bench of $figure"
 }
@@ -406,29 +420,6 @@ proc datasheet::printed {path names} {
 
 # POWER
 
-# The value that a run log prints for a figure as 'name = number', as meas
-# and print write it. A name printed twice must give the same value.
-proc datasheet::logged {path name} {
-    set text [measure::read_text $path "run log"]
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> word]} continue
-        if {![measure::is_number $word]} {
-            error "$path gives '$word' for $name"
-        }
-        if {[expr {double($word)}] ni $found} {
-            lappend found [expr {double($word)}]
-        }
-    }
-    if {![llength $found]} {
-        error "$path does not print $name"
-    }
-    if {[llength $found] > 1} {
-        error "$path prints $name as [join $found { and }]"
-    }
-    return [lindex $found 0]
-}
-
 # Supply power at tt from the run's row on receive.power_mw, and the LO drive
 # power that the receive bench's run log prints at tt.
 proc datasheet::power {run config values} {
@@ -455,7 +446,7 @@ proc datasheet::power {run config values} {
         error "the run holds no value of the $name row at tt"
     }
     set supply [lindex [worst $spec $at_tt] 2]
-    set drive [logged [file join $run spec receive tt run.log] lo_drive_mw]
+    set drive [measure::logged [file join $run spec receive tt command.log] lo_drive_mw]
     return [dict create row $name supply_mw $supply lo_drive_mw $drive]
 }
 
@@ -578,14 +569,14 @@ proc datasheet::write {run config_path commit date results readme data} {
         lappend notes "The run holds no value of the conversion gain row, so the gain plot is not drawn."
     }
 
-    set baseband_corners [bench_corners $run model $corners]
+    set baseband_corners [bench_corners $run receive $corners]
     foreach corner $baseband_corners {
-        dict set files baseband_$corner.dat [baseband_data [file join $run spec model $corner baseband.dat]]
+        dict set files baseband_$corner.dat [baseband_data [file join $run spec receive $corner baseband.dat]]
     }
     if {[llength $baseband_corners]} {
         lappend settings "baseband_corners = \"$baseband_corners\""
     } else {
-        lappend notes "The run holds no model bench, so the baseband response is not plotted."
+        lappend notes "The run holds no receive bench, so the model's baseband response is not plotted."
     }
 
     set wakeup_corners [bench_corners $run wakeup $corners]
@@ -625,7 +616,7 @@ proc datasheet::write {run config_path commit date results readme data} {
         foreach line [lrange [split [string trim [lindex $gain 0]] \n] 1 end] {
             lassign $line - corner gain_db
             if {$corner ni $baseband_corners} continue
-            set pole [dict get [printed [file join $run spec model $corner command.log] pole] pole]
+            set pole [dict get [printed [file join $run spec receive $corner command.log] pole] pole]
             lappend rows [list $corner [with_unit [number $gain_db] dB] [with_unit [number [expr {$pole / 1e6}]] MHz]]
         }
         lappend text "The conversion gain is the receive bench's, on the extracted core, and the baseband pole is\

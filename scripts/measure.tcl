@@ -732,6 +732,40 @@ proc measure::two_tone {table low high available period from span} {
 
 # BENCH POSTS
 
+# Receive deck: the tone at 4 MHz on each channel, fitted with the start
+# transient, and the shortest switch gate on-time over the last 20 LO periods.
+proc measure::receive_post {folder} {
+    variable receive_from
+    variable start_transient
+    set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] \
+        $receive_from $start_transient]
+    dict set figures gate_on_ps [expr {[gate_on [read_table [file join $folder gates.dat]] [expr {1.0 / 5.25e9}] 20] * 1e12}]
+    return $figures
+}
+
+# The value that a run log prints for a figure as 'name = number', as meas
+# and print write it. A name printed twice must give the same value.
+proc measure::logged {path name} {
+    set text [read_text $path "run log"]
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> word]} continue
+        if {![is_number $word]} {
+            error "$path gives '$word' for $name"
+        }
+        if {[expr {double($word)}] ni $found} {
+            lappend found [expr {double($word)}]
+        }
+    }
+    if {![llength $found]} {
+        error "$path does not print $name"
+    }
+    if {[llength $found] > 1} {
+        error "$path prints $name as [join $found { and }]"
+    }
+    return [lindex $found 0]
+}
+
 proc measure::print {figures names} {
     foreach name $names {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
@@ -748,14 +782,6 @@ proc measure::environment {name} {
 proc measure::post {bench} {
     set folder [environment SIGNOFF_DIR]
     switch -- $bench {
-        receive {
-            variable receive_from
-            variable start_transient
-            set figures [receive [read_table [file join $folder receive.dat]] 4e6 [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}] \
-                $receive_from $start_transient]
-            dict set figures gate_on_ps [expr {[gate_on [read_table [file join $folder gates.dat]] [expr {1.0 / 5.25e9}] 20] * 1e12}]
-            print $figures {gain_db gain_i_db gain_q_db quadrature_deg gate_on_ps}
-        }
         lna_noise {
             foreach {name file} {nf_db noise.dat nf_rf_node_db noise_rf.dat} {
                 set density [lindex [column [read_table [file join $folder $file]] inoise] 0]
@@ -782,7 +808,7 @@ proc measure::post {bench} {
             print $figures {gain_error_db phase_error_deg baseband_gain_db lo_gain_db baseband_phase_deg skew_deg}
         }
         wakeup {
-            set figures [wakeup [read_table [file join $folder wakeup.dat]] [environment SIGNOFF_VDD] 5e-3 100e-9]
+            set figures [wakeup [read_table [file join $folder wakeup.dat]] [environment SIGNOFF_VDD] 5e-3 10e-9]
             print $figures {time_us ready_margin_ns ready_us settle_us vout_dc_i_mv vout_dc_q_mv}
         }
         wakeup_long {

@@ -7,10 +7,8 @@ namespace eval model {
     variable band 5e-3
     variable tone 4e6
     variable available [expr {sqrt(8.0 * 50 * 1e-7) / 2.0}]
-    # The chain runs to 170 ns like the receive bench, and its tone is fitted
-    # in the same way from the same time.
-    variable chain_from $measure::receive_from
     variable two_tone [expr {sqrt(8.0 * 50 * 1e-6) / 2.0}]
+    variable receive_deck [file join $root benches receive.sp]
 
     variable baseband_names {transimpedance pole offset_i offset_q common_mode clamp_level settle_time settle_excursion settle_band}
     variable rf_names {lna_gm lna_cubic mixer_factor tia_cubic}
@@ -18,35 +16,49 @@ namespace eval model {
 
 # SIMULATION
 
-# Copies a block deck into the run folder behind the corner's header and netlist,
-# with any parameters that the deck takes from elsewhere.
-proc model::compose {name {parameters {}} {subfolder ""}} {
-    variable decks
+# Copies a deck into the run folder behind the corner's header and netlist,
+# with any parameters that the deck takes from elsewhere. The deck's own
+# copies of the cells that the netlist defines are dropped, as signoff drops
+# them from a plain deck, so the netlist's extracted core stands in for them.
+proc model::compose {deck {parameters {}} {subfolder ""}} {
     set folder [file join [measure::environment SIGNOFF_DIR] $subfolder]
     file mkdir $folder
-    set lines [split [measure::read_text [file join $decks $name.sp] deck] \n]
+    set netlist [measure::environment SIGNOFF_NETLIST]
+    set cells [lmap {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} \
+        [measure::read_text $netlist netlist]] {string tolower $name}]
+    set lines [split [measure::read_text $deck deck] \n]
     set composed [list [lindex $lines 0] \
         ".include \"[measure::environment SIGNOFF_HEADER]\"" \
-        ".include \"[measure::environment SIGNOFF_NETLIST]\""]
+        ".include \"$netlist\""]
     dict for {parameter value} $parameters {
         lappend composed ".param $parameter=$value"
     }
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file normalize [file join $decks $path]]"
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
+            if {[string tolower [file rootname [file tail $path]]] in $cells} {
+                continue
+            }
+            if {[file pathtype $path] eq "relative"} {
+                set line ".include [file normalize [file join [file dirname $deck] $path]]"
+            }
         }
         lappend composed $line
     }
-    set path [file join $folder $name.sp]
+    set path [file join $folder [file tail $deck]]
     set stream [open $path w]
     puts $stream [join $composed \n]
     close $stream
     return $path
 }
 
-# Runs one block deck and fails on any error that ngspice reports.
-proc model::simulate {name {parameters {}} {subfolder ""}} {
-    set deck [compose $name $parameters $subfolder]
+# Runs one deck, a block deck of the model by its name unless a path is
+# given, and fails on any error that ngspice reports.
+proc model::simulate {name {parameters {}} {subfolder ""} {deck ""}} {
+    variable decks
+    if {$deck eq ""} {
+        set deck [file join $decks $name.sp]
+    }
+    set deck [compose $deck $parameters $subfolder]
     set folder [file dirname $deck]
     set log [file join $folder $name.log]
     set started [clock milliseconds]
@@ -267,27 +279,27 @@ proc model::print_parameters {parameters names} {
     }
 }
 
-# BENCHES
+# TRANSISTORS AND MODEL
 
-proc model::offset {} {
-    variable baseband_names
-    set folder [measure::environment SIGNOFF_DIR]
-    set baseband [baseband]
-    set path [write_parameters [file join $folder baseband.params] $baseband $baseband_names]
-    set program [compile]
-    set table [run $program [list baseband $path] {} 1200 200 offset]
-    set offset [measure::mean [measure::column $table time] [measure::column $table vi]]
-    print_parameters $baseband $baseband_names
-    puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
+# The receive deck on transistors, read as its post would read it.
+proc model::transistors {} {
+    variable receive_deck
+    set folder [simulate receive {} {} $receive_deck]
+    set figures [measure::receive_post $folder]
+    set log [file join $folder receive.log]
+    foreach name {power_mw lo_mw lo_drive_mw gate_peak_v vt_switch_v} {
+        dict set figures $name [measure::logged $log $name]
+    }
+    return $figures
 }
 
-# Gain and IIP3 of the model against the full chain on transistors at 4 MHz.
-proc model::model {} {
+# Model gain and IIP3 from the block runs at the corner, against the
+# transistors' gain at 4 MHz.
+proc model::compare {transistor_gain} {
     variable baseband_names
     variable rf_names
     variable tone
     variable available
-    variable chain_from
     variable two_tone
     set folder [measure::environment SIGNOFF_DIR]
     set baseband [baseband]
@@ -310,9 +322,6 @@ proc model::model {} {
     dict set open_rf tia_cubic [dict get $baseband tia_cubic_open]
     set open_files [list baseband [dict get $files baseband] \
         rf [write_parameters [file join $folder rf_open.params] $open_rf $rf_names]]
-
-    # Transistors
-    set chain [measure::receive [table [simulate chain] chain.dat] $tone $available $chain_from $measure::start_transient]
 
     # Model, one tone and then two
     set program [compile]
@@ -339,18 +348,39 @@ proc model::model {} {
 
     print_parameters $baseband [concat $baseband_names tia_cubic_open tia_tone_gain input_re input_im]
     print_parameters $rf [concat $rf_names shunt_ohms lna_static_gm held_factor gate_factor_i gate_factor_q shunt_share y_ii y_qi y_iq y_qq switch_threshold]
-    puts [format "transistor_gain_db = %.6g" [dict get $chain gain_db]]
-    puts [format "transistor_gain_i_db = %.6g" [dict get $chain gain_i_db]]
-    puts [format "transistor_gain_q_db = %.6g" [dict get $chain gain_q_db]]
-    puts [format "model_gain_db = %.6g" [dict get $single gain_db]]
-    puts [format "gain_error_db = %.6g" [measure::gain_error [dict get $single gain_db] [dict get $chain gain_db]]]
-    puts [format "iip3_dbm = %.6g" [lindex $iip3 0]]
-    puts [format "iip3_open_dbm = %.6g" [lindex $iip3 1]]
+    return [dict create \
+        model_gain_db [dict get $single gain_db] \
+        model_gain_error_db [measure::gain_error [dict get $single gain_db] $transistor_gain] \
+        model_iip3_dbm [lindex $iip3 0] \
+        model_iip3_open_dbm [lindex $iip3 1]]
+}
+
+# BENCHES
+
+proc model::offset {} {
+    variable baseband_names
+    set folder [measure::environment SIGNOFF_DIR]
+    set baseband [baseband]
+    set path [write_parameters [file join $folder baseband.params] $baseband $baseband_names]
+    set program [compile]
+    set table [run $program [list baseband $path] {} 1200 200 offset]
+    set offset [measure::mean [measure::column $table time] [measure::column $table vi]]
+    print_parameters $baseband $baseband_names
+    puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
+}
+
+# One transistor run of the receive deck serves the receive rows and the
+# model's comparison at the corner.
+proc model::receive {} {
+    set figures [transistors]
+    measure::print $figures {gain_db gain_i_db gain_q_db quadrature_deg tau_i_ns tau_q_ns gate_on_ps
+        power_mw lo_mw lo_drive_mw gate_peak_v vt_switch_v}
+    measure::print [compare [dict get $figures gain_db]] {model_gain_db model_gain_error_db model_iip3_dbm model_iip3_open_dbm}
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "model.tcl"} {
-    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {model offset}} {
-        puts stderr "usage: tclsh scripts/model.tcl model|offset"
+    if {[llength $::argv] != 1 || [lindex $::argv 0] ni {receive offset}} {
+        puts stderr "usage: tclsh scripts/model.tcl receive|offset"
         exit 2
     }
     if {[catch {model::[lindex $::argv 0]} message]} {

@@ -42,10 +42,11 @@ test config-rows {included rows come first, then the file's own, with their limi
         [datasheet::corner_names $config]
 } -result {{gain offset_i iip3 power lo_pin_load} -12 12 {tt ss_cold} {tt ss_cold}}
 
-test config-origin {a deck with the extracted core, a deck without it, and the model} -body {
-    list [datasheet::origin $config receive.gain_db] [datasheet::origin $config lo_buffer_pulse.lo_pin_ff] \
-        [datasheet::origin $config model.iip3_dbm] [datasheet::origin $config model_offset.offset_mv]
-} -result {{extracted rx_core} schematic model model}
+test config-origin {a deck with the extracted core, a deck without it, a command bench's deck and the model} -body {
+    list [datasheet::origin $config offset.vos_i_mv] [datasheet::origin $config lo_buffer_pulse.lo_pin_ff] \
+        [datasheet::origin $config receive.gain_db] \
+        [datasheet::origin $config receive.model_iip3_dbm] [datasheet::origin $config model_offset.offset_mv]
+} -result {{extracted rx_core} schematic {extracted rx_core} model model}
 
 test config-origin-unknown {a figure of a bench that nobody defined fails} -body {
     datasheet::origin $config nokit.gain_db
@@ -135,8 +136,8 @@ test limit-text {limits read as the specification states them} -body {
 # PLOT DATA
 
 test baseband-header {a baseband table reads with or without its header} -body {
-    list [datasheet::baseband_data [file join $cases datasheet_run spec model tt baseband.dat]] \
-        [datasheet::baseband_data [file join $cases datasheet_run spec model ss_cold baseband.dat]]
+    list [datasheet::baseband_data [file join $cases datasheet_run spec receive tt baseband.dat]] \
+        [datasheet::baseband_data [file join $cases datasheet_run spec receive ss_cold baseband.dat]]
 } -result [list "# frequency_hz gain_db\n1e5 28.2\n1e7 25.2\n1e8 8.2\n" "# frequency_hz gain_db\n1e5 26.5\n1e7 23.5\n1e8 6.5\n"]
 
 test baseband-garbled {a gain that is not a number fails} -body {
@@ -168,9 +169,9 @@ test printed-garbled {a figure that is not a number fails} -body {
 } -returnCodes error -match glob -result {*gives 'nan' for vout_dc_i_mv}
 
 test bench-corners {corners come in the configuration's order, none for a bench that did not run} -body {
-    list [datasheet::bench_corners [file join $cases datasheet_run] model {ss_cold tt}] \
-        [datasheet::bench_corners [file join $cases datasheet_run] model {tt ss_cold}] \
+    list [datasheet::bench_corners [file join $cases datasheet_run] receive {ss_cold tt}] \
         [datasheet::bench_corners [file join $cases datasheet_run] receive {tt ss_cold}] \
+        [datasheet::bench_corners [file join $cases datasheet_run] wakeup {tt ss_cold}] \
         [datasheet::bench_corners [file join $cases datasheet_run] iq {tt ss_cold}]
 } -result {{ss_cold tt} {tt ss_cold} tt {}}
 
@@ -183,27 +184,27 @@ test bench-corners-empty {a bench folder with no corner in it fails} -body {
 # POWER
 
 test logged-figure {a figure printed by the deck is read, meas lines beside it} -body {
-    list [datasheet::logged [file join $cases datasheet_run spec receive tt run.log] lo_drive_mw] \
-        [datasheet::logged [file join $cases datasheet_run spec receive tt run.log] plo]
+    list [measure::logged [file join $cases datasheet_run spec receive tt run.log] lo_drive_mw] \
+        [measure::logged [file join $cases datasheet_run spec receive tt run.log] plo]
 } -result {5.612 0.00639}
 
 test logged-missing {a run log that does not print the figure fails, a longer name notwithstanding} -body {
-    datasheet::logged [file join $cases datasheet_log_no_drive.log] lo_drive_mw
+    measure::logged [file join $cases datasheet_log_no_drive.log] lo_drive_mw
 } -returnCodes error -match glob -result {*does not print lo_drive_mw}
 
 test logged-garbled {a figure that is not a number fails} -body {
-    datasheet::logged [file join $cases datasheet_log_drive_garbled.log] lo_drive_mw
+    measure::logged [file join $cases datasheet_log_drive_garbled.log] lo_drive_mw
 } -returnCodes error -match glob -result {*gives 'failed' for lo_drive_mw}
 
 test logged-twice {a figure printed with two values fails, a repeated equal value does not} -body {
-    datasheet::logged [file join $cases datasheet_log_drive_twice.log] lo_drive_mw
+    measure::logged [file join $cases datasheet_log_drive_twice.log] lo_drive_mw
 } -returnCodes error -match glob -result {*prints lo_drive_mw as 5.612 and 2.806}
 
 test logged-no-log {a missing run log fails} -body {
-    datasheet::logged [file join $cases datasheet_run spec receive ss_cold run.log] lo_drive_mw
+    measure::logged [file join $cases datasheet_run spec receive ss_cold run.log] lo_drive_mw
 } -returnCodes error -match glob -result {no run log at *}
 
-test power-run {supply power from the row at tt, LO drive power from the run log at tt} -body {
+test power-run {supply power from the row at tt, LO drive power from the receive bench's log at tt} -body {
     set values [datasheet::read_values [file join $cases datasheet_run spec values.csv] $corners]
     datasheet::power [file join $cases datasheet_run] $config $values
 } -result {row power supply_mw 16.56 lo_drive_mw 5.612}
@@ -284,11 +285,11 @@ test write-run {a run folder gives the results, the worst of each row, the power
     "# index corner gain_db\n1 tt 28.21\n2 ss_cold 26.49\n" \
     "# Example\n\nText before the results.\n\n<!-- BEGIN RESULTS TABLE, written by make datasheet -->\nTABLE<!-- END RESULTS TABLE -->\n\nText after the results.\n"]
 
-test write-no-pole {a model run whose log prints no pole fails} -body {
+test write-no-pole {a receive run whose log prints no model pole fails} -body {
     set folder [scratch]
     file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
     file copy [file join $cases datasheet_run] [file join $folder run]
-    set stream [open [file join $folder run spec model ss_cold command.log] w]
+    set stream [open [file join $folder run spec receive ss_cold command.log] w]
     puts $stream "transimpedance = -1000"
     close $stream
     datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
@@ -310,10 +311,10 @@ test write-no-readme {a missing README fails} -body {
         [file join $folder results.rst] [file join $folder README.md] [file join $folder data]
 } -returnCodes error -match glob -result {no README at *}
 
-test write-no-drive {a run whose receive log lacks the LO drive power fails, and no file is written} -body {
+test write-no-drive {a run whose receive bench's log lacks the LO drive power fails, and no file is written} -body {
     set folder [scratch]
     file copy [file join $cases datasheet_run] [file join $folder run]
-    file copy -force [file join $cases datasheet_log_no_drive.log] [file join $folder run spec receive tt run.log]
+    file copy -force [file join $cases datasheet_log_no_drive.log] [file join $folder run spec receive tt command.log]
     file copy [file join $cases datasheet_readme.md] [file join $folder README.md]
     set code [catch {datasheet::write [file join $folder run] tests/cases/datasheet_config.toml abc1234 2026-12-20 \
         [file join $folder results.rst] [file join $folder README.md] [file join $folder data]} message]

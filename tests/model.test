@@ -281,6 +281,36 @@ test shunt-factor-garbled {an impedance that is not a number fails} -body {
     measure::shunt_factor {abc 0.0} 1e-3 0.0
 } -returnCodes error -match glob -result {*not 'abc'}
 
+# DECKS THROUGH THE CORNER'S HEADER AND NETLIST
+
+proc compose_case {netlist {parameters {}}} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] subvane_compose_test_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER /run/header.spice SIGNOFF_NETLIST $netlist]
+    try {
+        set path [model::compose [file join $::cases compose_deck.sp] $parameters]
+        return [split [string trim [measure::read_text $path deck]] \n]
+    } finally {
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            unset -nocomplain ::env($name)
+        }
+        array set ::env $saved
+        file delete -force $folder
+    }
+}
+
+test compose-cells {the deck's copies of the netlist's cells go, in either case, and other includes stay by full path} -body {
+    compose_case [file join $cases compose_netlist.spice] {tstop 2n}
+} -result [list {Compose case: a deck that includes two cells and a top level} \
+    {.include "/run/header.spice"} ".include \"[file join $cases compose_netlist.spice]\"" {.param tstop=2n} \
+    ".include [file normalize [file join $cases .. spice subvane_rx.sp]]" {.include /abs/other.sp} {} {.param tstop=1n} {.end}]
+
+test compose-no-netlist {a missing netlist fails} -body {
+    compose_case [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {no netlist at *}
+
 # REAL-NUMBER MODEL
 # The model runs in Icarus on the round figures of tests/cases.
 

@@ -14,7 +14,7 @@ extracted = "build/extracted/rx_core_merged.spice"
 
 [[bench]]
 name = "receive"
-deck = "tests/cases/datasheet_deck_core.sp"
+command = "tclsh scripts/model.tcl receive"
 
 [[bench]]
 name = "offset"

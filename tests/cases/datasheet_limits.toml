@@ -33,7 +33,7 @@ corners = ["tt", "ss_cold"]
 [[spec]]
 name = "iip3"
 about = "IIP3, two tones 500 kHz apart near 4 MHz, model"
-figure = "model.iip3_dbm"
+figure = "receive.model_iip3_dbm"
 unit = "dBm"
 min = -15
 stretch = true
