@@ -1129,3 +1129,24 @@ The 10 ns window keeps a factor of two to the tolerance and takes 95 ns off
 the 355 ns of running LO. Runs: the five wakeup runs of the CI run of
 commit 23c3602 in a fresh clone on this machine, each cut at READY plus the
 window and read by ``measure::wakeup``, not kept.
+
+Receive rows and the model from one transistor run
+--------------------------------------------------
+
+The model bench compared the model's gain with a 170 ns transient of its
+own, which was the receive deck again with the same sources, loads and fit.
+In the CI run of commit 23c3602 on this machine the five model runs took
+1984 s and the five receive runs 1789 s, so about 40% of the running-LO CPU
+simulated the receive deck twice. The receive bench is now a command bench
+(``scripts/model.tcl receive``). It runs ``benches/receive.sp`` through the
+corner's header and netlist, with the deck's own copies of the listed cells
+dropped as signoff drops them from a plain deck, reads it as its post did,
+and then runs the model's block runs and the model in Icarus against that
+gain. The deck still runs alone in ngspice.
+
+At tt the new bench printed every receive figure and every model figure of
+the two old runs to the last printed digit (gain 25.9199 dB, quadrature
+89.9827 degrees, model gain error 0.0132 dB, model IIP3 -2.176 dBm). Its
+block runs took 87 s after the 284 s deck. Runs: ``signoff sim
+signoff/subvane.toml receive --corner tt`` on commit 6e12d5e against the
+receive and model runs at tt of the CI run of 23c3602.
