@@ -3,6 +3,7 @@ package require Tcl 8.6
 namespace eval crossed {
     variable config runs/crossed.toml
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    variable named {receive {gain_db gain_i_db gain_q_db quadrature_deg}}  ;# figures every crossing must give
 }
 
 proc crossed::read_text {path} {
@@ -65,13 +66,41 @@ proc crossed::figures {text} {
     return $figures
 }
 
+# The figures of one run that a bench must give, each exactly once, from
+# its name=value list. Returns a record line and a gap, which is empty when
+# every name is found.
+proc crossed::pick {bench corner figures names} {
+    set found {}
+    set missing {}
+    foreach name $names {
+        set values [lmap figure $figures {
+            if {![string match $name=* $figure]} continue
+            set figure
+        }]
+        if {[llength $values] == 1} {
+            lappend found [lindex $values 0]
+        } elseif {![llength $values]} {
+            lappend missing "no $name"
+        } else {
+            lappend missing "$name given [llength $values] times"
+        }
+    }
+    if {[llength $missing]} {
+        set line "$bench $corner: [join $missing {, }]"
+        return [list $line $line]
+    }
+    return [list "$bench $corner: [join $found {, }]" ""]
+}
+
 # RECORD
 
 # Writes the record from the bench logs in 'logs' (BENCH.log) and the run
 # folders under 'runs'. Returns the gaps: benches with no output or table,
-# and runs with no run log or no figure. Each gap is written as such.
+# runs with no run log or no figure, and runs that lack one of their bench's
+# named figures or give it twice. Each gap is written as such.
 proc crossed::record {commit date logs runs corners benches} {
     variable config
+    variable named
     foreach {word name} [list $commit commit $date date] {
         if {[string trim $word] eq ""} {
             error "no $name is given for the record"
@@ -117,31 +146,56 @@ proc crossed::record {commit date logs runs corners benches} {
 
     # Figures
     lappend text "" "# FIGURES"
+    set picked {}
     foreach bench $benches {
         foreach corner $corners {
-            set log [file join $runs crossed.sim.$bench spec $bench $corner run.log]
-            if {![file exists $log]} {
-                lappend text "$bench $corner: no run log"
-                lappend gaps "$bench $corner: no run log"
-                continue
+            # A deck's run prints into run.log and its post into post.log,
+            # and a command bench prints into command.log.
+            set folder [file join $runs crossed.sim.$bench spec $bench $corner]
+            set logs [lmap name {run.log post.log command.log} {
+                set log [file join $folder $name]
+                if {![file exists $log]} continue
+                set log
+            }]
+            set lack ""
+            if {![file exists [file join $folder run.log]] && ![file exists [file join $folder command.log]]} {
+                set lack "no run log"
             }
-            if {[catch {figures [read_text $log]} figures]} {
-                error "$log: $figures"
-            }
-            # A bench with a post prints its own figures into post.log
-            set post [file join [file dirname $log] post.log]
-            if {[file exists $post]} {
-                if {[catch {figures [read_text $post]} more]} {
-                    error "$post: $more"
+            set figures {}
+            if {$lack eq ""} {
+                foreach log $logs {
+                    if {[catch {figures [read_text $log]} more]} {
+                        error "$log: $more"
+                    }
+                    lappend figures {*}$more
                 }
-                lappend figures {*}$more
+                if {![llength $figures]} {
+                    set lack "no figure"
+                }
             }
-            if {![llength $figures]} {
-                lappend text "$bench $corner: no figure"
-                lappend gaps "$bench $corner: no figure"
+            if {$lack ne ""} {
+                lappend text "$bench $corner: $lack"
+                lappend gaps "$bench $corner: $lack"
+                if {[dict exists $named $bench]} {
+                    lappend picked "$bench $corner: $lack" ""
+                }
                 continue
             }
             lappend text "$bench $corner: [join $figures {, }]"
+            if {[dict exists $named $bench]} {
+                lappend picked {*}[pick $bench $corner $figures [dict get $named $bench]]
+            }
+        }
+    }
+
+    # Named figures
+    if {[llength $picked]} {
+        lappend text "" "# NAMED FIGURES"
+        foreach {line gap} $picked {
+            lappend text $line
+            if {$gap ne ""} {
+                lappend gaps $gap
+            }
         }
     }
     return [list [join $text \n]\n $gaps]

@@ -134,6 +134,65 @@ test record-garbled-log {a run log with a garbled figure fails the record} -setu
     file delete -force $folder
 } -returnCodes error -match glob -result {*run.log: line 3 gives '6.42e+00x' for idd_ma}
 
+# NAMED FIGURES
+
+test record-named {a deck's post and a command's log give the receive figures at each corner} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $runs {hot cold} receive] text gaps
+    list [lrange [split $text \n] [lsearch [split $text \n] "# NAMED FIGURES"] end-1] $gaps
+} -result {{{# NAMED FIGURES} {receive hot: gain_db=26.094, gain_i_db=26.094, gain_q_db=26.101, quadrature_deg=89.18} {receive cold: gain_db=23.552, gain_i_db=23.571, gain_q_db=23.552, quadrature_deg=89.25}} {}}
+
+test record-named-none {benches without named figures add no such section} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $runs {hot cold} {alpha beta}] text gaps
+    lsearch [split $text \n] "# NAMED FIGURES"
+} -result -1
+
+test record-named-missing {a receive run without its Q gain is a gap} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
+    file mkdir [file join $folder crossed.sim.receive spec receive hot]
+    file copy [file join $runs crossed.sim.receive spec table.md] [file join $folder crossed.sim.receive spec table.md]
+    set stream [open [file join $folder crossed.sim.receive spec receive hot command.log] w]
+    puts $stream "gain_db = 26.094\ngain_i_db = 26.094\nquadrature_deg = 89.18"
+    close $stream
+} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $folder hot receive] text gaps
+    list [lindex [split $text \n] end-1] $gaps
+} -cleanup {
+    file delete -force $folder
+} -result {{receive hot: no gain_q_db} {{receive hot: no gain_q_db}}}
+
+test record-named-twice {a receive figure printed by both the deck and its post is a gap} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
+    file mkdir [file join $folder crossed.sim.receive spec receive hot]
+    file copy [file join $runs crossed.sim.receive spec table.md] [file join $folder crossed.sim.receive spec table.md]
+    file copy [file join $runs crossed.sim.receive spec receive hot post.log] [file join $folder crossed.sim.receive spec receive hot post.log]
+    set stream [open [file join $folder crossed.sim.receive spec receive hot run.log] w]
+    puts $stream "gain_q_db = 2.6101e+01"
+    close $stream
+} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $folder hot receive] text gaps
+    list [lindex [split $text \n] end-1] $gaps
+} -cleanup {
+    file delete -force $folder
+} -result {{receive hot: gain_q_db given 2 times} {{receive hot: gain_q_db given 2 times}}}
+
+test record-named-no-run {a receive corner that never ran is written in both sections and counted once} -body {
+    lassign [crossed::record abc1234 2026-12-20 $logs $runs {hot warm} receive] text gaps
+    list [lsearch -all -inline [split $text \n] "receive warm: *"] $gaps
+} -result {{{receive warm: no run log} {receive warm: no run log}} {{receive warm: no run log}}}
+
+test record-named-garbled {a command log with a garbled figure fails the record} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_test_[pid]]
+    file mkdir [file join $folder crossed.sim.receive spec receive cold]
+    file copy [file join $runs crossed.sim.receive spec table.md] [file join $folder crossed.sim.receive spec table.md]
+    set stream [open [file join $folder crossed.sim.receive spec receive cold command.log] w]
+    puts $stream "gain_db = 23.552\ngain_q_db = 23.5.52"
+    close $stream
+} -body {
+    crossed::record abc1234 2026-12-20 $logs $folder cold receive
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*command.log: line 2 gives '23.5.52' for gain_q_db}
+
 test save-gaps {a record with gaps is written whole and then fails} -setup {
     set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] crossed_save_[pid].txt]
 } -body {
