@@ -82,7 +82,7 @@ $(CORNER_BENCHES): rtl
 
 CROSSED := ff_bcs_low_hot ss_wcs_high_cold ss_bcs_low_cold ff_wcs_high_hot sf_low_cold fs_low_cold sf_high_hot fs_high_hot
 BLOCK_BENCHES := $(patsubst benches/block/%.sp,block_%,$(wildcard benches/block/*.sp))
-CROSSED_BENCHES := $(BLOCK_BENCHES) offset s11 lna_noise tia_loop startup
+CROSSED_BENCHES := $(BLOCK_BENCHES) offset s11 lna_noise tia_loop startup receive
 comma := ,
 empty :=
 space := $(empty) $(empty)
