@@ -11,9 +11,13 @@ namespace eval measure {
     # at ss_hot) is fitted beside the tone, because over a 120 ns window it
     # would otherwise move the I gain there by 0.06 dB. A 160 ns run read up
     # to 0.056 dB off at ff_cold, where the output carries about 0.3 mV of
-    # slow integration error.
+    # slow integration error. The decay is searched from 2 ns to 5 us, so that
+    # a time constant beyond either end acts over the window as a step at its
+    # first mean or as a ramp, and the tone may move by 0.05 dB between the
+    # candidate time constants, the error that the 170 ns window allows.
     variable receive_from 20e-9
-    variable start_transient {lo 5.25e9 shortest 4e-9 longest 120e-9 harmonics 3}
+    variable start_transient {lo 5.25e9 shortest 2e-9 longest 5e-6 harmonics 3 spread_db 0.05}
+    variable candidate_slack 0.1
 }
 
 # TABLE FILES
@@ -166,8 +170,15 @@ proc measure::tone {times values frequency} {
 # t0, for a window that starts inside a settling transient. Each tau is solved
 # linearly, and tau itself is searched over a log grid from shortest to
 # longest, then by golden section around the best grid point. Returns a dict of
-# amplitude, phase_deg, tau, decay and offset.
-proc measure::tone_decay {times values frequency shortest longest {harmonics {}}} {
+# amplitude, phase_deg, tau, decay, offset and spread_db, the tone's spread
+# over the candidate time constants.
+#
+# The fit fails only where its candidates move the tone by more than
+# spread_db. A best tau at an edge of the range is kept otherwise, because a
+# decay too small to place, or slower than the window, then leaves the tone
+# where it is.
+proc measure::tone_decay {times values frequency shortest longest {harmonics {}} {spread_db 0.05}} {
+    variable candidate_slack
     if {[llength $times] != [llength $values] || [llength $times] < 16} {
         error "a tone and decay fit needs sixteen or more samples of time and value"
     }
@@ -183,6 +194,9 @@ proc measure::tone_decay {times values frequency shortest longest {harmonics {}}
         if {![string is integer -strict $order] || $order < 2} {
             error "a harmonic is a whole order of 2 or more, not '$order'"
         }
+    }
+    if {![is_number $spread_db] || $spread_db <= 0} {
+        error "the tone's allowed spread must be a positive number of dB, not '$spread_db'"
     }
 
     # COLUMNS THAT EVERY TAU SHARES
@@ -201,60 +215,93 @@ proc measure::tone_decay {times values frequency shortest longest {harmonics {}}
         start [lindex $times 0]]
 
     # LOG GRID
-    set points 25
+    # Steps of at most 15% in tau keep the residual's minimum between the
+    # neighbours of the best grid point, where the golden section starts.
+    set points [expr {max(16, int(ceil(log($longest / $shortest) / log(1.15))) + 1)}]
     set ratio [expr {($longest / $shortest) ** (1.0 / ($points - 1))}]
     set grid {}
     set best_index -1
     for {set index 0} {$index < $points} {incr index} {
-        set tau [expr {$shortest * $ratio ** $index}]
-        lappend grid $tau
-        set fit [decay_solve $shared $times $values $tau]
+        set fit [decay_solve $shared $times $values [expr {$shortest * $ratio ** $index}]]
+        lappend grid $fit
         if {$best_index < 0 || [dict get $fit residual] < [dict get $best residual]} {
             set best_index $index
             set best $fit
         }
     }
 
-    # A decay too small to matter leaves the tone alone wherever tau lies.
-    # Otherwise a best tau at an edge of the range means that the transient
-    # is not one exponential within it, and its tone can't be trusted.
-    if {$best_index == 0 || $best_index == $points - 1} {
-        if {abs([dict get $best decay]) > 1e-4 * [dict get $best amplitude]} {
-            error [format "the decay's best time constant lies at the edge of its range (%.4g s of %.4g to %.4g s)" \
-                [dict get $best tau] $shortest $longest]
+    # GOLDEN SECTION IN LOG TAU
+    if {$best_index > 0 && $best_index < $points - 1} {
+        set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+        set low [expr {log([dict get [lindex $grid $best_index-1] tau])}]
+        set high [expr {log([dict get [lindex $grid $best_index+1] tau])}]
+        set inner_low [expr {$high - $golden * ($high - $low)}]
+        set inner_high [expr {$low + $golden * ($high - $low)}]
+        set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
+        set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
+        while {$high - $low > 1e-4} {
+            if {[dict get $fit_low residual] < [dict get $fit_high residual]} {
+                set high $inner_high
+                set inner_high $inner_low
+                set fit_high $fit_low
+                set inner_low [expr {$high - $golden * ($high - $low)}]
+                set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
+            } else {
+                set low $inner_low
+                set inner_low $inner_high
+                set fit_low $fit_high
+                set inner_high [expr {$low + $golden * ($high - $low)}]
+                set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
+            }
         }
-        return [dict remove $best residual]
+        foreach fit [list $fit_low $fit_high] {
+            if {[dict get $fit residual] < [dict get $best residual]} {
+                set best $fit
+            }
+        }
     }
 
-    # GOLDEN SECTION IN LOG TAU
-    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set low [expr {log([lindex $grid $best_index-1])}]
-    set high [expr {log([lindex $grid $best_index+1])}]
-    set inner_low [expr {$high - $golden * ($high - $low)}]
-    set inner_high [expr {$low + $golden * ($high - $low)}]
-    set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
-    set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
-    while {$high - $low > 1e-4} {
-        if {[dict get $fit_low residual] < [dict get $fit_high residual]} {
-            set high $inner_high
-            set inner_high $inner_low
-            set fit_high $fit_low
-            set inner_low [expr {$high - $golden * ($high - $low)}]
-            set fit_low [decay_solve $shared $times $values [expr {exp($inner_low)}]]
-        } else {
-            set low $inner_low
-            set inner_low $inner_high
-            set fit_low $fit_high
-            set inner_high [expr {$low + $golden * ($high - $low)}]
-            set fit_high [decay_solve $shared $times $values [expr {exp($inner_high)}]]
+    # CANDIDATE TIME CONSTANTS
+    # The candidates are every grid tau whose squared residual exceeds the
+    # best's by at most candidate_slack of it and, where the best lies at an
+    # edge, the decay's limit beyond that edge. Over LO-period means the
+    # receive runs' residual crosses zero only 7 to 17 times in the window,
+    # so it holds some ten independent values, and a tau within 10% of the
+    # best's squared residual lies within one standard error of it. A best
+    # tau at an edge may lie anywhere beyond it.
+    set bound [expr {(1.0 + $candidate_slack) * max([dict get $best residual], 0.0)}]
+    set candidates [list $best]
+    foreach fit $grid {
+        if {[dict get $fit residual] <= $bound} {
+            lappend candidates $fit
         }
     }
-    foreach fit [list $fit_low $fit_high] {
-        if {[dict get $fit residual] < [dict get $best residual]} {
-            set best $fit
+    if {$best_index == 0} {
+        lappend candidates [decay_solve $shared $times $values 0.0]
+    } elseif {$best_index == $points - 1} {
+        lappend candidates [decay_solve $shared $times $values Inf]
+    }
+
+    # SPREAD OF THE TONE
+    set lowest $best
+    set highest $best
+    foreach fit $candidates {
+        if {[dict get $fit amplitude] <= 0} {
+            error [format "the tone vanishes at a candidate time constant of %.4g s" [dict get $fit tau]]
+        }
+        if {[dict get $fit amplitude] < [dict get $lowest amplitude]} {
+            set lowest $fit
+        }
+        if {[dict get $fit amplitude] > [dict get $highest amplitude]} {
+            set highest $fit
         }
     }
-    return [dict remove $best residual]
+    set spread [expr {20.0 * log10([dict get $highest amplitude] / [dict get $lowest amplitude])}]
+    if {$spread > $spread_db} {
+        error [format "the start transient moves the tone by %.3f dB, more than %.3g dB, between candidate time constants of %.4g and %.4g s (best %.4g s of %.4g to %.4g s)" \
+            $spread $spread_db [dict get $lowest tau] [dict get $highest tau] [dict get $best tau] $shortest $longest]
+    }
+    return [dict merge [dict remove $best residual] [dict create spread_db $spread]]
 }
 
 proc measure::dot {first second} {
@@ -265,10 +312,19 @@ proc measure::dot {first second} {
     return $sum
 }
 
-# Linear fit of the shared columns and the decay at one tau, with its squared residual.
+# Linear fit of the shared columns and the decay at one tau, with its squared
+# residual. A tau of 0 takes the decay's limit, a step at the first sample
+# alone, and an infinite tau its other limit, a ramp over the window.
 proc measure::decay_solve {shared times values tau} {
     set start [dict get $shared start]
-    set decay_column [lmap time $times {expr {exp(($start - $time) / $tau)}}]
+    if {$tau == 0} {
+        set decay_column [lmap time $times {expr {$time == $start ? 1.0 : 0.0}}]
+    } elseif {$tau == Inf} {
+        set span [expr {[lindex $times end] - $start}]
+        set decay_column [lmap time $times {expr {($start - $time) / $span}}]
+    } else {
+        set decay_column [lmap time $times {expr {exp(($start - $time) / $tau)}}]
+    }
     set cross [lmap column [dict get $shared columns] {dot $column $decay_column}]
     set matrix [lmap row [dict get $shared gram] product $cross {linsert $row end $product}]
     lappend matrix [linsert $cross end [dot $decay_column $decay_column]]
@@ -476,17 +532,20 @@ proc measure::receive {table frequency available from {fit {}}} {
         if {$fit eq ""} {
             lassign [tone $part_times $part_values $frequency] amplitude phase
         } else {
-            foreach name {lo shortest longest harmonics} {
+            foreach name {lo shortest longest harmonics spread_db} {
                 if {![dict exists $fit $name]} {
                     error "the receive fit has no $name"
                 }
             }
             lassign [period_means $part_times $part_values [expr {1.0 / [dict get $fit lo]}] [lindex $part_times 0]] part_times part_values
-            set result [tone_decay $part_times $part_values $frequency [dict get $fit shortest] [dict get $fit longest] \
-                [dict get $fit harmonics]]
+            if {[catch {tone_decay $part_times $part_values $frequency [dict get $fit shortest] [dict get $fit longest] \
+                    [dict get $fit harmonics] [dict get $fit spread_db]} result]} {
+                error "channel $channel: $result"
+            }
             set amplitude [dict get $result amplitude]
             set phase [dict get $result phase_deg]
             dict set figures tau_${suffix}_ns [expr {[dict get $result tau] * 1e9}]
+            dict set figures spread_${suffix}_db [dict get $result spread_db]
         }
         if {$amplitude <= 0} {
             error "channel $channel carries no tone"

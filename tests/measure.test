@@ -28,6 +28,41 @@ proc sampled {amplitude phase_deg frequency from to {offset 0.0} {slope 0.0} {de
     return [list $times $values]
 }
 
+# A receive output from 0 to 170 ns on 0.05 ns steps: a 4 MHz tone on an
+# offset and a 2 mV LO ripple, with decays {size tau ...} and a ramp from 20 ns.
+proc receive_trace {amplitude phase_deg decays {ramp 0.0}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 3400} {incr step} {
+        set time [expr {$step * 0.05e-9}]
+        set value [expr {$amplitude * cos(2 * $pi * 4e6 * $time + $phase_deg * $pi / 180) + 0.3 \
+            + 0.002 * cos(2 * $pi * 5.25e9 * $time)}]
+        if {$time >= 20e-9} {
+            foreach {size tau} $decays {
+                set value [expr {$value + $size * exp((20e-9 - $time) / $tau)}]
+            }
+            set value [expr {$value + $ramp * ($time - 20e-9) / 150e-9}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+# The receive post's fit of one channel, on its LO-period means from 20 ns.
+proc receive_fit {trace} {
+    lassign $trace times values
+    lassign [measure::window $times $values 20e-9 170e-9] times values
+    lassign [measure::period_means $times $values [expr {1.0 / 5.25e9}] 20e-9] times values
+    dict with measure::start_transient {}
+    measure::tone_decay $times $values 4e6 $shortest $longest $harmonics $spread_db
+}
+
+proc error_db {fit amplitude} {
+    expr {20 * log10([dict get $fit amplitude] / $amplitude)}
+}
+
 # TABLE FILES
 
 test table-good {a wrdata table reads into named columns} -body {
@@ -121,15 +156,60 @@ test tone-decay-pure {a pure tone on an offset is read without a decay} -body {
         [near [dict get $fit decay] 0.0 1e-6]
 } -result {1 1 1}
 
-test tone-decay-slow {a decay slower than the range fails at its long edge} -body {
-    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 1e-6] times values
+test tone-decay-slow {a decay slower than the range that moves the tone fails at its long edge} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.15 1e-6] times values
     measure::tone_decay $times $values 4e6 1e-9 100e-9
-} -returnCodes error -match glob -result {*edge of its range (1e-07 s*}
+} -returnCodes error -match glob -result {the start transient moves the tone by * dB, more than 0.05 dB, between * and inf s (best 1e-07 s of *}
 
-test tone-decay-fast {a decay faster than the range fails at its short edge} -body {
+test tone-decay-fast {a decay faster than the range that moves the tone fails at its short edge} -body {
     lassign [sampled 0.07 30 4e6 40e-9 120e-9 0.3 0.0 0.05 0.1e-9] times values
     measure::tone_decay $times $values 4e6 1e-9 100e-9
-} -returnCodes error -match glob -result {*edge of its range (1e-09 s*}
+} -returnCodes error -match glob -result {the start transient moves the tone by * dB, more than 0.05 dB, between * and 0 s (best 1e-09 s of *}
+
+# TONE ON A DECAY, OVER LO PERIODS
+
+test receive-fit-known {one decay under an LO ripple gives the tone, the decay and its time constant} -body {
+    set fit [receive_fit [receive_trace 0.056 30 {0.02 20e-9}]]
+    set first [expr {0.02 * exp(-0.5 / 5.25e9 / 20e-9)}]
+    list [near [error_db $fit 0.056] 0.0 1e-3] [near [dict get $fit phase_deg] 30 0.01] \
+        [near [dict get $fit tau] 20e-9 0.2e-9] [near [dict get $fit decay] $first 2e-4] \
+        [near [dict get $fit offset] 0.3 1e-4] [near [dict get $fit spread_db] 0.0 1e-3]
+} -result {1 1 1 1 1 1}
+
+test receive-fit-signs {a falling decay and a lagging tone keep their signs} -body {
+    set fit [receive_fit [receive_trace 0.04 -60 {-0.01 12e-9}]]
+    list [near [error_db $fit 0.04] 0.0 1e-3] [near [dict get $fit phase_deg] -60 0.01] \
+        [near [dict get $fit tau] 12e-9 0.12e-9] [expr {[dict get $fit decay] < -0.0095}]
+} -result {1 1 1 1}
+
+test receive-fit-drift {a slow drift is taken at the long edge, without error, and leaves the tone} -body {
+    set fit [receive_fit [receive_trace 0.056 30 {} 0.002]]
+    list [near [error_db $fit 0.056] 0.0 0.005] [near [dict get $fit phase_deg] 30 0.01] \
+        [near [dict get $fit tau] 5e-6 1e-12] [expr {[dict get $fit spread_db] <= 0.05}]
+} -result {1 1 1 1}
+
+test receive-fit-unplaced {a decay too fast to place and too small to move the tone is no error} -body {
+    set fit [receive_fit [receive_trace 0.056 30 {0.001 0.3e-9}]]
+    list [near [error_db $fit 0.056] 0.0 0.005] [near [dict get $fit phase_deg] 30 0.01] \
+        [near [dict get $fit tau] 2e-9 1e-15] [expr {[dict get $fit spread_db] <= 0.05}]
+} -result {1 1 1 1}
+
+test receive-fit-edge-moves {a decay too fast to place that moves the tone by more than 0.05 dB fails} -body {
+    receive_fit [receive_trace 0.056 30 {0.1 0.3e-9}]
+} -returnCodes error -match glob -result {the start transient moves the tone by * dB, more than 0.05 dB, between * and 0 s (best 2e-09 s of 2e-09 to 5e-06 s)}
+
+# A second decay of 5% of the first is fitted at one compromise time constant,
+# and the tone must then stay within 0.05 dB.
+test receive-fit-two-decays {a tone under two decays is recovered within 0.05 dB} -body {
+    set fit [receive_fit [receive_trace 0.056 30 {0.02 15e-9 0.001 60e-9}]]
+    list [near [error_db $fit 0.056] 0.0 0.05] [near [dict get $fit phase_deg] 30 0.5] \
+        [expr {[dict get $fit spread_db] <= 0.05}]
+} -result {1 1 1}
+
+test receive-fit-spread-limit {an allowed spread that is not a positive number fails} -body {
+    lassign [sampled 0.07 30 4e6 40e-9 120e-9] times values
+    measure::tone_decay $times $values 4e6 1e-9 100e-9 {} 0
+} -returnCodes error -result {the tone's allowed spread must be a positive number of dB, not '0'}
 
 test tone-decay-short {too few samples fail} -body {
     measure::tone_decay {0 1 2 3 4 5 6 7 8 9} {0 1 0 1 0 1 0 1 0 1} 4e6 1e-9 100e-9
@@ -197,11 +277,12 @@ test receive-decay {each channel's tone is read under its own kick, from the sta
     lassign [sampled 0.0707 10 4e6 40e-9 120e-9 0.0 0.0 0.05 20e-9] times vi
     lassign [sampled 0.1 100 4e6 40e-9 120e-9 0.0 0.0 -0.03 15e-9] - vq
     set figures [measure::receive [dict create time $times vi $vi vq $vq] 4e6 3.162e-3 40e-9 $measure::start_transient]
-    list [near [dict get $figures gain_i_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
+    list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
+        [near [dict get $figures gain_i_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
         [near [dict get $figures gain_q_db] [expr {20 * log10(0.1 / 3.162e-3)}] 1e-3] \
         [near [dict get $figures quadrature_deg] 90 1e-2] \
         [near [dict get $figures tau_i_ns] 20 0.2] [near [dict get $figures tau_q_ns] 15 0.15]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test receive-decay-swapped {swapped channels under their kicks read -90 degrees and the lower gain} -body {
     lassign [sampled 0.1 10 4e6 40e-9 120e-9 0.0 0.0 -0.03 15e-9] times vi
@@ -210,6 +291,48 @@ test receive-decay-swapped {swapped channels under their kicks read -90 degrees 
     list [near [dict get $figures gain_db] [expr {20 * log10(0.0707 / 3.162e-3)}] 1e-3] \
         [near [dict get $figures quadrature_deg] -90 1e-2]
 } -result {1 1}
+
+test receive-lo-orders {unequal gains under LO ripple give the lower gain and keep the quadrature sign, in both orders} -body {
+    lassign [receive_trace 0.056 10 {0.02 20e-9}] times lower
+    lassign [receive_trace 0.07 100 {-0.01 14e-9}] - higher
+    lassign [receive_trace 0.07 -80 {-0.01 14e-9}] - lagging
+    set low [expr {20 * log10(0.056 / 3.162e-3)}]
+    set high [expr {20 * log10(0.07 / 3.162e-3)}]
+    set first [measure::receive [dict create time $times vi $lower vq $higher] 4e6 3.162e-3 20e-9 $measure::start_transient]
+    set second [measure::receive [dict create time $times vi $higher vq $lower] 4e6 3.162e-3 20e-9 $measure::start_transient]
+    set third [measure::receive [dict create time $times vi $lagging vq $lower] 4e6 3.162e-3 20e-9 $measure::start_transient]
+    list [near [dict get $first gain_db] $low 1e-3] [near [dict get $first gain_i_db] $low 1e-3] \
+        [near [dict get $first gain_q_db] $high 1e-3] [near [dict get $first quadrature_deg] 90 0.01] \
+        [near [dict get $second gain_db] $low 1e-3] [near [dict get $second gain_i_db] $high 1e-3] \
+        [near [dict get $second gain_q_db] $low 1e-3] [near [dict get $second quadrature_deg] -90 0.01] \
+        [near [dict get $third quadrature_deg] 90 0.01]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test receive-fit-channel {a channel whose fit fails is named} -body {
+    lassign [receive_trace 0.056 10 {0.02 20e-9}] times good
+    lassign [receive_trace 0.056 100 {0.1 0.3e-9}] - bad
+    measure::receive [dict create time $times vi $good vq $bad] 4e6 3.162e-3 20e-9 $measure::start_transient
+} -returnCodes error -match glob -result {channel vq: the start transient moves the tone by *}
+
+test receive-post-garbled {the receive post fails on a receive.dat with a garbled value} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join $cases receive_garbled]
+} -body {
+    measure::post receive
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result {*receive.dat row 3 has '-nan' where a number belongs}
+
+test receive-post-missing {the receive post fails where the run wrote no receive.dat} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join $cases no_such_run]
+} -body {
+    measure::post receive
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result {no table at *no_such_run/receive.dat}
 
 test receive-fit-missing {a receive fit without its LO frequency fails} -body {
     lassign [sampled 0.0707 10 4e6 40e-9 120e-9] times vi
