@@ -912,6 +912,91 @@ by ``scripts/receive_window.tcl``, the same copy to 180 ns with the
 trapezoidal rule, a 40 ns copy with each integration method at tt, and the
 old fit's comparison on the cells of commit a6391a3.
 
+Receive fit at the gain-worst crossing
+--------------------------------------
+
+Slow MOS with bcs passives at 1.08 V and -40 C (ss_bcs_low_cold) is the
+crossing with the least gain, and the receive bench gave no figure there.
+Its post stopped on the Q channel because the decay's best time constant
+lay at the 120 ns edge of the 4 to 120 ns search. Q's start transient at
+this crossing is small, 0.14 mV when fitted at 2 ns against 9 mV on I, and
+over LO-period means its fit leaves 37 uV rms whatever the time constant:
+from 2 ns to 5 us the squared residual changes by less than 10%. The old
+fit refused a best time constant at an edge unless the decay was below
+1e-4 of the tone, so it judged the transient by its size and by where its
+time constant fell, although no time constant from 2 ns to 5 us moves the
+tone by more than 0.023 dB.
+
+The fit now searches the decay from 2 ns to 5 us on 57 log-spaced points,
+about 15% apart as before, and refines the best one by golden section. It
+judges the transient by how far it moves the tone. The candidates are every
+grid time constant whose squared residual is within 10% of the best's and,
+where the best lies at an edge, the decay's limit beyond that edge (a step
+in the first LO-period mean below 2 ns, a ramp above 5 us). The post fails
+where the candidates' tones span more than 0.05 dB, the error that the
+170 ns window allows, and otherwise gives the best fit. At the five corners
+the residual of each channel crosses zero only 7 to 17 times in the
+window, so it holds some ten independent values, and a tenth of its square
+is about one standard error.
+
+At ss_bcs_low_cold the post now reads 23.57 dB (I) and 23.55 dB (Q), 0.77 dB
+under ss_cold and 1.55 dB over the gain row, with a quadrature of
+89.95 degrees. The I decay is placed at 10.0 ns. The Q decay's best time
+constant lies at 5 us, and its candidates, the whole grid and the ramp, move
+the tone by 0.023 dB. At the five corners the new fit reads the same
+waveforms as the old one to within 0.00002 dB and 0.00004 degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, I and Q
+     - Quadrature
+     - Spread, I and Q
+   * - tt
+     - 25.928, 25.920 dB
+     - 89.983 deg
+     - 0.000, 0.000 dB
+   * - ss_hot
+     - 25.569, 25.589 dB
+     - 89.983 deg
+     - 0.000, 0.000 dB
+   * - ss_cold
+     - 24.319, 24.328 dB
+     - 90.088 deg
+     - 0.007, 0.004 dB
+   * - ff_hot
+     - 26.845, 26.816 dB
+     - 90.090 deg
+     - 0.000, 0.003 dB
+   * - ff_cold
+     - 24.937, 24.966 dB
+     - 90.114 deg
+     - 0.011, 0.032 dB
+   * - ss_bcs_low_cold
+     - 23.572, 23.553 dB
+     - 89.953 deg
+     - 0.000, 0.023 dB
+
+Q at ff_cold comes nearest the limit, because its decay is small (4 mV)
+and its residual large (86 uV rms), so time constants from 10.7 to 16.3 ns
+fit about equally well. A transient of two comparable decays is not caught.
+It is fitted at a compromise time constant whose neighbours fit clearly
+worse, so the spread stays small while the tone is off: a 56 mV tone under
+20 mV decays at 10 ns and at 60 ns reads 0.14 dB high with a spread of
+0.02 dB. A second decay of 5% of the first reads within 0.003 dB.
+
+``make crossed`` now runs the receive bench at every crossing, and the
+record lists gain_db, gain_i_db, gain_q_db and quadrature_deg for each,
+read by name from the run's own output, whether the bench is a deck with a
+post or a command. A crossing without one of them is a gap and fails the
+target. The record has not been rerun since.
+Runs: the receive.dat of each corner's receive run in the CI run of commit
+23c3602, whose own post printed the old figures, read again by the new
+post, and ``signoff sim
+runs/crossed.toml receive --corner ss_bcs_low_cold --samples 0`` on commit
+7506cad, whose receive deck and cells are those of 23c3602.
+
 Model IIP3 against two tones on transistors
 -------------------------------------------
 
