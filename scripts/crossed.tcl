@@ -152,7 +152,7 @@ proc crossed::record {commit date logs runs corners benches} {
             # A deck's run prints into run.log and its post into post.log,
             # and a command bench prints into command.log.
             set folder [file join $runs crossed.sim.$bench spec $bench $corner]
-            set logs [lmap name {run.log post.log command.log} {
+            set outputs [lmap name {run.log post.log command.log} {
                 set log [file join $folder $name]
                 if {![file exists $log]} continue
                 set log
@@ -163,7 +163,7 @@ proc crossed::record {commit date logs runs corners benches} {
             }
             set figures {}
             if {$lack eq ""} {
-                foreach log $logs {
+                foreach log $outputs {
                     if {[catch {figures [read_text $log]} more]} {
                         error "$log: $more"
                     }
