@@ -373,7 +373,7 @@ proc model::offset {} {
 # model's comparison at the corner.
 proc model::receive {} {
     set figures [transistors]
-    measure::print $figures {gain_db gain_i_db gain_q_db quadrature_deg tau_i_ns tau_q_ns gate_on_ps
+    measure::print $figures {gain_db gain_i_db gain_q_db quadrature_deg tau_i_ns tau_q_ns spread_i_db spread_q_db gate_on_ps
         power_mw lo_mw lo_drive_mw gate_peak_v vt_switch_v}
     measure::print [compare [dict get $figures gain_db]] {model_gain_db model_gain_error_db model_iip3_dbm model_iip3_open_dbm}
 }

@@ -314,24 +314,12 @@ test receive-fit-channel {a channel whose fit fails is named} -body {
     measure::receive [dict create time $times vi $good vq $bad] 4e6 3.162e-3 20e-9 $measure::start_transient
 } -returnCodes error -match glob -result {channel vq: the start transient moves the tone by *}
 
-test receive-post-garbled {the receive post fails on a receive.dat with a garbled value} -setup {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join $cases receive_garbled]
-} -body {
-    measure::post receive
-} -cleanup {
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
+test receive-post-garbled {the receive reading fails on a receive.dat with a garbled value} -body {
+    measure::receive_post [file join $cases receive_garbled]
 } -returnCodes error -match glob -result {*receive.dat row 3 has '-nan' where a number belongs}
 
-test receive-post-missing {the receive post fails where the run wrote no receive.dat} -setup {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file join $cases no_such_run]
-} -body {
-    measure::post receive
-} -cleanup {
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $saved
+test receive-post-missing {the receive reading fails where the run wrote no receive.dat} -body {
+    measure::receive_post [file join $cases no_such_run]
 } -returnCodes error -match glob -result {no table at *no_such_run/receive.dat}
 
 test receive-fit-missing {a receive fit without its LO frequency fails} -body {
