@@ -15,6 +15,11 @@ Rows DR27 onwards come from a fourth round, which read the design as built
 on the RF-model LNA and the precharged wake-up, with the CI run of commit
 1d7e2a5.
 
+Rows DR32 onwards come from a fifth round, which read the gain plan for
+linearity as built and checked it with runs at the crossed corners, with
+smooth LO edges and with two tones at lower levels. DR33, DR34, DR36 and
+DR37 are repaired in the next cycle and are not in this table yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -319,3 +324,29 @@ on the RF-model LNA and the precharged wake-up, with the CI run of commit
        tones on transistors at tt and ss_hot.
      - The gain, iip3 and noise_figure rows at every corner in the CI run
        of commit 261bba0, and ``runs/two_tone.txt`` with its design note.
+   * - DR32
+     - At slow MOS with bcs passives, 1.08 V and -40 C, the gain-worst
+       crossing, the receive bench gave no figure. Its fit stopped
+       because the decay's best time constant lay at the edge of its
+       range, on a Q channel whose start transient is small and not one
+       exponential. The crossed record did not run the receive bench.
+     - medium
+     - The fit searches the decay from 2 ns to 5 us and fails only where
+       its candidate time constants move the tone by more than 0.05 dB.
+       ``make crossed`` runs the receive bench at every crossing and
+       records its gain and quadrature, which must stay at least 23 dB.
+     - ``runs/crossed.txt`` at commit FINAL_CROSSED, the fit's tests in
+       ``tests/measure.test``, and the gain row at every corner in the CI
+       run of commit FINAL_CI.
+   * - DR35
+     - The CI run of commit 23c3602 needs at least 123 minutes on 2 cores
+       of the slower machine kind, over CI's 120, before the divider
+       variant and the trim add about a quarter.
+     - medium
+     - One transistor run a corner for the receive rows and the model,
+       smooth LO edges where they agree with the pulses, a 10 ns final
+       window for the wakeup run, and operating points without dynamic
+       gmin stepping, to at most 0.6 of the CPU time of 23c3602 on the
+       same machine.
+     - The CI runs of commits 23c3602 and FINAL_CI in fresh clones on one
+       machine, with their ratio in the README.
