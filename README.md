@@ -105,8 +105,8 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 | `model/` | `subvane_rx.sv`, the real-number model of the receiver |
 | `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
 | `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the configuration that extracts it |
-| `benches/` | the sign-off benches, plain ngspice decks, and `block/` with the block testbenches |
-| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the model's command benches, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, `benches.tcl`, which lists the benches for the Makefile, `crossed.tcl`, which writes the crossed-corner record, `two_tone.tcl`, which writes the two-tone record, `receive_window.tcl`, which compares shorter receive fits on a longer run, and the datasheet's generators |
+| `benches/` | the sign-off benches, plain ngspice decks, `model/` with the model's block decks, and `block/` with the block testbenches |
+| `scripts/` | `measure.tcl`, the measurements that ngspice's own `meas` can't make, `merge_fingers.tcl`, which merges the extracted fingers, `model.tcl`, the receive bench, which runs the receive deck and then the model's block runs and the model against it, and the model_offset bench, `sequencer.tcl` and `flow_report.tcl`, the logic's command benches, `verilog_to_spice.tcl`, which turns the flow's netlist into kit cells, `benches.tcl`, which lists the benches for the Makefile, `crossed.tcl`, which writes the crossed-corner record, `two_tone.tcl`, which writes the two-tone record, `receive_window.tcl`, which compares shorter receive fits on a longer run, and the datasheet's generators |
 | `tests/` | tcltest cases for the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the crossed-corner, long wake-up and two-tone configurations and their records |
