@@ -63,7 +63,7 @@ XREP rep_g rep_g rep_s 0 sg13_lv_nmos w=50u l=0.18u ng=16
 * hundreds of iterations for each operating point. Every node outside the
 * drawn core starts at a straight line in VDD, fitted to its rest value at
 * the five corners, which is within 65 mV of every mismatch sample. Newton
-* then converges in 11 to 22 iterations. A partial set failed on some samples.
+* then converges in 12 to 24 iterations. A partial set failed on some samples.
 .nodeset v(xrx.in)=0 v(xrx.src)={-0.01+0.02*vdd} v(xrx.lna_out)={0.07+0.9*vdd} v(xrx.xlna.enb)=0
 .nodeset v(xrx.xlna.casc)={vdd} v(xrx.iref_lna)={0.98-0.22*vdd} v(xrx.xlna.foot)=0
 .nodeset v(xrx.xlna.gate)={0.98-0.22*vdd} v(xrx.xlna.mid)={-0.79+1.11*vdd} v(xrx.xlo0.enb)=0

@@ -1062,31 +1062,118 @@ Operating points found by gmin stepping
 ---------------------------------------
 
 Each iq sample solves five operating points, one for each held switch and
-one before its 0.92 ns transient, and ngspice finds every one of them by
-dynamic gmin stepping after its direct Newton iteration fails: about 530
-iterations each, 1.1 s of CPU, which is about half of an 11 s sample at
-ss_cold (the transient itself took 1900 iterations). The offset bench's one
-operating point takes 600 to 750 iterations. Skipping the direct attempt
-(``noopiter``), a larger gmin factor, source stepping or 400 direct
-iterations all took as long or longer. A nodeset of every node from the
-sample's own solution converged in 5 iterations, and each later held-switch
-point in 12, with the same I/Q figures. Removing nodes from it one group at
-a time left ten that must stay set: the bench's threshold replica rep_g,
-whose current source drives an NMOS that is off at the zero start, the bias
-cell's nbias, ni, p1 and its compensation capacitor, both TIA tails, cm_q,
-di_p and VCM. The values do not carry from one corner to another: with tt's
-values for 21 named nodes, nine of these ten among them (not the
-capacitor's inner node), the first point took 375 iterations at ss_cold
-and 231 at ff_cold, and with tt's values for all 360 nodes 579 at ss_cold,
-where the mixer's RF node sits at 0.08 V against 0.24 V at tt. A nodeset
-that helps would be a table by corner, and it names nodes of the extracted
-core that move with every redraw, so none was added, and the operating
-points stay about half of the iq bench's cost. Runs: copies of the iq and
-offset decks through ``signoff sim`` with two samples at each corner, and
-those samples' decks by hand with ngspice's ``rusage``, on commit f91f794,
-not kept.
+one before its 0.92 ns transient, and the offset bench solves one. From
+ngspice's zero start, Newton failed on every one of them, and dynamic gmin
+stepping then took 180 to 330 iterations a point at tt and 390 to 760 at
+ss_cold, a third to a half of an iq sample's CPU. In the last Newton iterate
+from the zero start the TIA outputs sat near 2.1 V at tt, and with only the
+outputs and VCM started at VDD/4 the bias loop still failed at ss_cold.
 
-The model bench at tt on the same commit spent 132 s in its block runs
+Both decks now give a nodeset to every node outside the drawn core: the
+bench's own nodes, the TIA nodes, and the inner nodes of the bias, clamp,
+LNA and LO buffers (75 nodes, and the threshold replica in iq). Each value
+is a straight line in VDD fitted to that node's rest value in the 150 iq
+samples of the CI run of 23c3602, all switches open, and lies within 65 mV
+of every sample's own value. Newton then converges directly, in 12 to 24
+iterations a point. The core's nodes are left free, so a redraw of the core
+needs no new fit, but a change to a block outside it that moves its rest
+voltages by more than a few tens of millivolts does. A point whose Newton
+fails still falls back to gmin stepping, which the run log notes, so a stale
+fit costs time and not figures.
+
+These starts were tried first, on single samples by hand:
+
+- The pseudo-transient operating point (``optran 0 0 0 10n 1u 0``) took
+  1020 to 1250 iterations a point and 12.1 s of CPU for the tt sample that
+  took 5.5 s. It gave the same AC responses, but before the LO transient the
+  RF node has no DC path, and the power-up charge on its coupling capacitor
+  stays there. The fourth LO pulses then crossed VCM + VT 0.13 ps early and
+  the skew moved by 0.05 degree.
+- Node damping from the zero start still failed, and the transient fallback
+  after it stopped with a time step too small.
+- Up to 25 nodes (the bias loop, the TIA tails, first-stage nodes and load
+  gates, VCM and the outputs) converged in 28 to 48 iterations where they
+  converged, but 8 of 150 iq samples at four corners fell back to gmin
+  stepping. Values moved to the middle of the corner spread, node damping and
+  300 Newton iterations each mended some of these samples and broke others.
+  Ten exact values of the tt sample's own solution did not converge either.
+
+The changed decks were run at the five corners with 30 samples each and
+compared sample by sample with the CI run of 23c3602. No point of any sample
+used gmin stepping. The whole solution before the LO transient agrees within
+0.21 mV on every node (the bias start-up's sense node, 0.15 mV on the RF
+node, 12 uV on the outputs), and the supply current within 1.7 uA. These
+differences are inside Newton's own tolerance, since both solutions stop at
+the first iterate that meets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+     - Sample
+   * - iq gain_error_db
+     - 1.1e-4 dB
+     - tt 4, 0.024209 to 0.024103
+   * - iq phase_error_deg
+     - 5.8e-4 degree
+     - ff_cold 27, 0.220698 to 0.220116
+   * - iq baseband_gain_db, lo_gain_db
+     - 1.7e-5 dB, 1.1e-4 dB
+     - ff_cold 29, tt 4
+   * - iq baseband_phase_deg, skew_deg
+     - 1.1e-4 degree, 4.7e-4 degree
+     - ff_cold 27, ss_cold 24
+   * - iq LO crossings, rise and fall
+     - 1 fs, the last printed digit
+     - several
+   * - iq held-switch responses, re and im
+     - 4e-5 of the value
+     - ff_cold 13
+   * - offset vos_i_mv, vos_q_mv
+     - 0.66 uV, 1.4 uV
+     - tt 13, tt 3
+   * - offset vcm_out_v
+     - 7.8 uV
+     - ff_cold 13
+   * - offset on rx_core, ss_cold only
+     - 12 nV, 7 nV and 0.2 uV
+     - ss_cold 7, 17 and 13
+
+The offset deck with the planted TIA load fault also converged directly
+(19 and 22 iterations at tt and ss_cold, sample 1), with the same 79 mV and
+69 mV offsets as the fault run of the CI.
+
+The CPU per sample below is a corner's total for its 30 runs, two at a
+time, divided by 30, and includes signoff's own share and the iq post. The
+decks of 23c3602 ran as scratch benches right after the changed ones. The
+machine was shared with other runs, so these figures hold only to within
+about a fifth, and the paired hand runs after the table give the same
+picture.
+
+======= ========= ======== ============= ============
+Corner  iq before iq after offset before offset after
+======= ========= ======== ============= ============
+tt      5.5 s     3.6 s    0.98 s        0.81 s
+ss_hot  5.1 s     4.0 s    1.06 s        0.78 s
+ss_cold 5.5 s     3.9 s    1.44 s        0.74 s
+ff_hot  4.0 s     3.8 s    1.02 s        0.78 s
+ff_cold 5.8 s     3.2 s    1.15 s        0.80 s
+======= ========= ======== ============= ============
+
+Six samples a corner run by hand, old and new deck side by side, gave
+ngspice's own CPU per iq sample falling from 4.2 to 3.5 s at tt and from 6.4
+to 3.7 s at ss_cold, and per offset sample from 1.07 to 0.76 s and 1.35 to
+0.68 s. The rest of an iq sample is its LO transient, 1890 to 1920
+iterations before and after.
+
+Runs: ``signoff sim signoff/subvane.toml iq`` and ``offset`` at each corner
+with ``-j 2`` on 5a90951, ``signoff sim signoff/rx_core.toml offset
+--corner ss_cold``, the CI run of 23c3602 for the figures before, the decks
+of 23c3602 through ``signoff sim`` as scratch benches for the CPU before,
+and single samples' decks by hand with ngspice's ``rusage``, not kept.
+
+The model bench at tt on f91f794 spent 132 s in its block runs
 (mixer 84 s for four 6 ns runs with a running LO, LNA 28 s, TIA 7 s and
 9 s with the shunt, settle 5 s) and 447 s in its 170 ns chain, with three
 other ngspice runs beside it on the machine. Run: ``signoff sim
