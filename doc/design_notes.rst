@@ -1079,7 +1079,11 @@ iterations a point. The core's nodes are left free, so a redraw of the core
 needs no new fit, but a change to a block outside it that moves its rest
 voltages by more than a few tens of millivolts does. A point whose Newton
 fails still falls back to gmin stepping, which the run log notes, so a stale
-fit costs time and not figures.
+fit costs time and not figures. Of the eight crossed corners, run without
+mismatch, seven converge directly. At ss_wcs_high_cold (slow MOS at 1.32 V)
+the fit, which sees slow MOS only at 1.08 V, is too far off, and both decks
+fall back to gmin stepping. A fit with each line's slope held to 0, 1/4,
+1/2, 3/4 or 1 did no better there.
 
 These starts were tried first, on single samples by hand:
 
@@ -1168,10 +1172,12 @@ to 3.7 s at ss_cold, and per offset sample from 1.07 to 0.76 s and 1.35 to
 iterations before and after.
 
 Runs: ``signoff sim signoff/subvane.toml iq`` and ``offset`` at each corner
-with ``-j 2`` on 5a90951, ``signoff sim signoff/rx_core.toml offset
---corner ss_cold``, the CI run of 23c3602 for the figures before, the decks
-of 23c3602 through ``signoff sim`` as scratch benches for the CPU before,
-and single samples' decks by hand with ngspice's ``rusage``, not kept.
+with ``-j 2`` and ``signoff sim signoff/rx_core.toml offset --corner
+ss_cold`` on 5a90951, ``signoff sim runs/crossed.toml iq`` and ``offset`` at
+the eight crossed corners with ``--samples 0`` on 55b9b22 (the same
+nodesets), the CI run of 23c3602 for the figures before, the decks of
+23c3602 through ``signoff sim`` as scratch benches for the CPU before, and
+single samples' decks by hand with ngspice's ``rusage``, not kept.
 
 The model bench at tt on f91f794 spent 132 s in its block runs
 (mixer 84 s for four 6 ns runs with a running LO, LNA 28 s, TIA 7 s and
