@@ -1063,8 +1063,8 @@ Operating points found by gmin stepping
 
 Each iq sample solves five operating points, one for each held switch and
 one before its 0.92 ns transient, and the offset bench solves one. From
-ngspice's zero start, Newton failed on every one of them, and dynamic gmin
-stepping then took 180 to 330 iterations a point at tt and 390 to 760 at
+ngspice's zero start, Newton failed on 896 of the 900 points of the CI run
+of 23c3602, and dynamic gmin stepping then took 180 to 330 iterations a point at tt and 390 to 760 at
 ss_cold, a third to a half of an iq sample's CPU. In the last Newton iterate
 from the zero start the TIA outputs sat near 2.1 V at tt, and with only the
 outputs and VCM started at VDD/4 the bias loop still failed at ss_cold.
@@ -1075,7 +1075,7 @@ LNA and LO buffers (75 nodes, and the threshold replica in iq). Each value
 is a straight line in VDD fitted to that node's rest value in the 150 iq
 samples of the CI run of 23c3602, all switches open, and lies within 65 mV
 of every sample's own value. Newton then converges directly, in 12 to 24
-iterations a point. The core's nodes are left free, so a redraw of the core
+iterations a point in the samples run by hand. The core's nodes are left free, so a redraw of the core
 needs no new fit, but a change to a block outside it that moves its rest
 voltages by more than a few tens of millivolts does. A point whose Newton
 fails still falls back to gmin stepping, which the run log notes, so a stale
@@ -1095,12 +1095,13 @@ These starts were tried first, on single samples by hand:
   the skew moved by 0.05 degree.
 - Node damping from the zero start still failed, and the transient fallback
   after it stopped with a time step too small.
-- Up to 25 nodes (the bias loop, the TIA tails, first-stage nodes and load
-  gates, VCM and the outputs) converged in 28 to 48 iterations where they
-  converged, but 8 of 150 iq samples at four corners fell back to gmin
-  stepping. Values moved to the middle of the corner spread, node damping and
+- Nodesets on up to 25 nodes (the bias loop, the TIA tails, first-stage
+  nodes and load gates, VCM and the outputs) took 28 to 48 iterations where
+  Newton converged, but 8 of 150 iq samples at four corners fell back to
+  gmin stepping. Values moved to the middle of the corner spread, node damping and
   300 Newton iterations each mended some of these samples and broke others.
-  Ten exact values of the tt sample's own solution did not converge either.
+  Exact values at ten of these nodes, from the tt sample's own solution, did
+  not converge either.
 
 The changed decks were run at the five corners with 30 samples each and
 compared sample by sample with the CI run of 23c3602. No point of any sample
