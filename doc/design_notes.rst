@@ -1100,8 +1100,8 @@ These starts were tried first, on single samples by hand:
   Newton converged, but 8 of 150 iq samples at four corners fell back to
   gmin stepping. Values moved to the middle of the corner spread, node damping and
   300 Newton iterations each mended some of these samples and broke others.
-  Exact values at ten of these nodes, from the tt sample's own solution, did
-  not converge either.
+  The tt sample's own values at ten nodes (the replica, the bias loop, the
+  TIA tails, cm_q, di_p and VCM) did not converge either.
 
 The changed decks were run at the five corners with 30 samples each and
 compared sample by sample with the CI run of 23c3602. No point of any sample
