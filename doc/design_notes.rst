@@ -1154,8 +1154,8 @@ ss_cold, a third to a half of an iq sample's CPU. In the last Newton iterate
 from the zero start the TIA outputs sat near 2.1 V at tt, and with only the
 outputs and VCM started at VDD/4 the bias loop still failed at ss_cold.
 
-Both decks now give a nodeset to every node outside the drawn core: the
-bench's own nodes, the TIA nodes, and the inner nodes of the bias, clamp,
+Both decks now include one file of nodesets (``benches/receiver_nodesets.sp``)
+for every node outside the drawn core: the bench's own nodes, the TIA nodes, and the inner nodes of the bias, clamp,
 LNA and LO buffers (75 nodes, and the threshold replica in iq). Each value
 is a straight line in VDD fitted to that node's rest value in the 150 iq
 samples of the CI run of 23c3602, all switches open, and lies within 65 mV
