@@ -83,6 +83,7 @@ $(CORNER_BENCHES): rtl
 CROSSED := ff_bcs_low_hot ss_wcs_high_cold ss_bcs_low_cold ff_wcs_high_hot sf_low_cold fs_low_cold sf_high_hot fs_high_hot
 BLOCK_BENCHES := $(patsubst benches/block/%.sp,block_%,$(wildcard benches/block/*.sp))
 CROSSED_BENCHES := $(BLOCK_BENCHES) offset s11 lna_noise tia_loop startup receive
+CROSSED_JOBS ?= 2
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -95,12 +96,12 @@ blocks:
 # missing, the script still writes the record with the gap in it, and fails.
 # The old logs and run folders go first, so that none of them is recorded
 # for a run that stopped early.
-crossed:
+crossed: rtl layout
 	rm -rf build/crossed $(addprefix build/signoff/crossed.sim.,$(CROSSED_BENCHES))
 	mkdir -p build/crossed
 	commit=$$(git rev-parse --short HEAD); \
 	for bench in $(CROSSED_BENCHES); do \
-	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 2 > build/crossed/$$bench.log 2>&1; \
+	  signoff sim runs/crossed.toml $$bench --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j $(CROSSED_JOBS) > build/crossed/$$bench.log 2>&1; \
 	done; \
 	tclsh scripts/crossed.tcl runs/crossed.txt $$commit $$(date -u +%Y-%m-%d) build/crossed build/signoff "$(CROSSED)" "$(CROSSED_BENCHES)"
 

@@ -84,7 +84,7 @@ The rows still open, and the parts not built yet, are listed in `signoff/pending
 | `make layout` | draws rx_core with Magic into `build/gds/rx_core.gds` and writes its extracted netlist with the parallel fingers merged |
 | `make BENCH` | runs one bench of `signoff/subvane.toml` at one corner (`make iq CORNER=ff_hot`), except `sequencer` and `flow`, whose targets are below |
 | `make blocks` | runs the block testbenches in `benches/block/` at tt |
-| `make crossed` | runs the block testbenches, the short sign-off benches and the receive bench at the eight crossed corners and rewrites `runs/crossed.txt`, where a missing log or receive figure is written as such and fails the target |
+| `make crossed` | builds the core and runs the block testbenches, the short sign-off benches and the receive bench at the eight crossed corners, `CROSSED_JOBS` runs at a time (2 unless set), and rewrites `runs/crossed.txt`, where a missing log or receive figure is written as such and fails the target |
 | `make wakeup-long` | runs the 5 us wake-up record at tt and ss_cold and rewrites `runs/wakeup_long.txt` |
 | `make two-tone` | runs two tones 4.0 and 4.5 MHz above the LO at -34 and -28 dBm each (`LOW=`, `HIGH=`) on transistors at tt and ss_hot, about an hour of CPU a run, and rewrites `runs/two_tone.txt`, where a missing run or figure is written as such and fails the target |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell into `build/flow`, and converts its netlist into a subcircuit of the kit's cells for the powerdown bench |
