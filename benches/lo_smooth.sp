@@ -8,7 +8,8 @@
 * pulse keeps its 50% width (period/4) and its centre. lo_pin(td) starts to
 * fall at td, as the pulse source does, and is held at vdd until a quarter
 * period before td, where the pulse is still zero. The deck gives vdd, period
-* and edge. See the design note "Smooth LO edges" for where it is used.
+* and edge. No bench includes it yet: the design note "Smooth LO edges"
+* gives the comparison with the pulse sources, bench by bench.
 .param lo_round=2p
 .func lo_lncosh(y) {abs(y)+ln(1+exp(-2*abs(y)))}
 .func lo_ramp(x) {0.5+lo_round/(2*edge)*(lo_lncosh((x+edge/2)/lo_round)-lo_lncosh((x-edge/2)/lo_round))}

@@ -8,7 +8,6 @@ Subvane wake-up from EN, whole IP with the co-simulated sequencer, no RF
 .include ../spice/clamp.sp
 .include ../spice/subvane_rx.sp
 .include ../spice/subvane.sp
-.include lo_smooth.sp
 
 .param flo=5.25e9 period={1/flo} edge=20p
 .param en_rise=60n
@@ -30,21 +29,14 @@ VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 {en_rise} 0 {en_rise+0.2n} {vdd})
 REN en_source en 50
 
 * NO RF, LO FROM SHORTLY BEFORE CLAMP FALLS
-* Smooth-edged pulses (lo_smooth.sp), each pin held high until lo_start as
-* with the pulse sources.
 * BIAS_EN rises about 47 ns after EN, CLAMP falls 200 ns later and READY
 * 440 ns later, so the run ends 105 ns after READY with the final-value
 * window.
 RRF rf_in 0 50
-BLO0   lo0   0 V=lo_pin(lo_start+0.25*period)
-BLO90  lo90  0 V=lo_pin(lo_start+0.50*period)
-BLO180 lo180 0 V=lo_pin(lo_start+0.75*period)
-BLO270 lo270 0 V=lo_pin(lo_start+1.00*period)
-* The pins' source has no breakpoint, and the step grows to 100 ps while the
-* LO is still, which skipped the first pulses. A corner at lo_start and one
-* at the first pulse make ngspice cut its step there.
-VLOSTART lo_start_mark 0 pwl(0 0 {lo_start} 0 {lo_start+0.25*period} 1)
-RLOSTART lo_start_mark 0 1meg
+VLO0   lo0   0 pulse({vdd} 0 {lo_start+0.25*period} {edge} {edge} {period/4-edge} {period})
+VLO90  lo90  0 pulse({vdd} 0 {lo_start+0.50*period} {edge} {edge} {period/4-edge} {period})
+VLO180 lo180 0 pulse({vdd} 0 {lo_start+0.75*period} {edge} {edge} {period/4-edge} {period})
+VLO270 lo270 0 pulse({vdd} 0 {lo_start+1.00*period} {edge} {edge} {period/4-edge} {period})
 RLO0   lo0   lob0   50
 RLO90  lo90  lob90  50
 RLO180 lo180 lob180 50

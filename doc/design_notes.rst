@@ -1091,3 +1091,420 @@ The model bench at tt on the same commit spent 132 s in its block runs
 9 s with the shunt, settle 5 s) and 447 s in its 170 ns chain, with three
 other ngspice runs beside it on the machine. Run: ``signoff sim
 signoff/subvane.toml model --corner tt``.
+
+Smooth LO edges
+---------------
+
+Every LO pin is driven by a trapezoid pulse source behind 50 ohm, and each
+of its corners is a breakpoint after which ngspice restarts with a small
+step. ``benches/lo_smooth.sp`` holds a smooth copy of that source, with no
+breakpoint. Its step is R(x) = 1/2 + a/(2T) (ln cosh((x + T/2)/a) - ln
+cosh((x - T/2)/a)), the linear 0-to-1 ramp of T = ``edge`` = 20 ps convolved
+with a logistic kernel that rounds its corners over about a. The pin is
+V = VDD (1 - (R(s + P/8) - R(s - P/8))), with s the time from the pulse's
+centre c = td + edge/2 + P/8 taken into one period, s = t - c - P
+floor((t - c)/P + 1/2), so it keeps the pulse's 50% width of P/4 and its
+centre. Each pin stays at VDD until a quarter period before its td, where the
+pulse is still zero, as the pulse source does until td. The file is one
+``.param`` and five ``.func`` lines, and a deck uses it as ``BLO0 lo0 0
+V=lo_pin(0.25*period)``. signoff copies it into a run's deck as it copies
+``spice/subvane_rx.sp``, and ``model::compose`` gives a block deck's
+``.include ../lo_smooth.sp`` its full path.
+
+The rounding a sets how far the edge departs from the linear ramp. In a
+standalone deck the 20% to 80%, 10% to 90% and 5% to 95% times of the pin's
+source were:
+
+======== ============ ============ ============
+a        20% to 80%   10% to 90%   5% to 95%
+======== ============ ============ ============
+linear   12.00 ps     16.00 ps     18.00 ps
+1 ps     12.00 ps     16.02 ps     18.15 ps
+2 ps     12.04 ps     16.29 ps     18.92 ps
+2.5 ps   12.10 ps     16.56 ps     19.49 ps
+3 ps     12.22 ps     16.92 ps     20.16 ps
+======== ============ ============ ============
+
+A 20 ns stretch of the receive deck at tt took 7577 time points with the
+pulses and 5491, 5334, 5346 and 5343 with a of 1, 2, 2.5 and 3 ps, and 39.1
+against 28.4 s of CPU with a = 2 ps, run side by side. A rounder corner saves
+no more points, so the file uses a = 2 ps, whose 10% to 90% time is 0.29 ps
+over the ramp's. A tanh edge of the same 20% to 80% time (tool notes) had
+taken 4838 points.
+
+Before the full runs, each figure got a tolerance:
+
+- gain, I and Q gains within 0.05 dB, the bound that the receive fit's 170 ns
+  window keeps;
+- gate on-time within 1 ps, 3% of the ss_cold on-time, and still at least
+  30 ps at ss_cold, the plan's budget;
+- gate peak within 5 mV, 3% of the 0.17 V that the ss_cold peak holds over
+  VCM + VT + 0.1 V;
+- quadrature within 0.2 degree, about the 0.13 degree by which the 170 ns
+  run already differs from a fit to 240 ns;
+- supply and LO buffer power within 1% (0.2 mW of the 21 mW row), and the LO
+  drive within 2%, because the charging loss in the 50 ohm depends on the
+  edge itself;
+- READY margin and settling time within 2 ns, 1.4% of the smallest margin
+  (146 ns at ss_cold), and the final output DC within 0.2 mV, about the
+  largest value that the pulse runs read, so that the datasheet's nominal
+  figure keeps its size;
+- I/Q gain error within 0.01 dB, phase error and skew within 0.05 degree,
+  2.5% of the 0.4 dB and 2 degree rows;
+- mixer factor and gate factors within 0.5% (0.04 dB of gain), shunt within
+  2%, model and chain gain and the model's error within 0.05 dB, as the gain,
+  and the model's IIP3 within 0.2 dB, a tenth of the 2 dB within which it
+  must meet the transistor two-tone run.
+
+A bench takes the smooth LO only where it meets every tolerance at every
+corner.
+
+Receive. The smooth receive deck reads, against the CI run of commit
+23c3602 with pulses (pulse / smooth):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, dB
+     - I, dB
+     - Q, dB
+     - Quadrature, deg
+     - Gate on, ps
+     - Gate peak, V
+   * - tt
+     - 25.920 / 25.901
+     - 25.928 / 25.908
+     - 25.920 / 25.901
+     - 89.98 / 90.12
+     - 50.34 / 49.94
+     - 1.2936 / 1.2843
+   * - ss_hot
+     - 25.569 / 25.543
+     - 25.569 / 25.543
+     - 25.589 / 25.561
+     - 89.98 / 89.96
+     - 39.14 / 37.82
+     - 1.1043 / 1.0810
+   * - ss_cold
+     - 24.319 / 24.214
+     - 24.319 / 24.230
+     - 24.328 / 24.214
+     - 90.09 / 89.98
+     - 30.52 / 28.12
+     - 1.1127 / 1.0850
+   * - ff_hot
+     - 26.816 / 26.692
+     - 26.845 / 26.749
+     - 26.816 / 26.692
+     - 90.09 / 90.44
+     - 58.80 / 58.77
+     - 1.3780 / 1.3716
+   * - ff_cold
+     - 24.937 / 24.887
+     - 24.937 / 24.887
+     - 24.966 / 24.919
+     - 90.11 / 90.24
+     - 54.18 / 53.92
+     - 1.4021 / 1.3947
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power, mW
+     - LO buffers, mW
+     - LO drive, mW
+   * - tt
+     - 17.687 / 17.633
+     - 6.299 / 6.246
+     - 3.104 / 3.076
+   * - ss_hot
+     - 12.941 / 12.830
+     - 4.728 / 4.616
+     - 2.130 / 2.115
+   * - ss_cold
+     - 13.157 / 13.016
+     - 4.682 / 4.541
+     - 2.135 / 2.101
+   * - ff_hot
+     - 24.114 / 24.081
+     - 7.766 / 7.732
+     - 4.108 / 4.104
+   * - ff_cold
+     - 24.125 / 24.086
+     - 7.684 / 7.645
+     - 4.177 / 4.164
+
+It misses at every corner: at ss_cold the gate is on for 28.12 ps, 2.40 ps
+less and under the 30 ps budget, the gain is 0.105 dB lower, the gate peak
+28 mV and the LO buffer power 3.0%; at ss_hot the gate loses 1.32 ps, its
+peak 23 mV and the LO buffer power 2.4%; at ff_hot the gain is 0.124 dB
+lower and the quadrature 0.35 degree off; at ff_cold the gain is 0.0501 dB
+lower, just past its bound; at tt the gate peak is 9 mV lower. The receive
+deck keeps its
+pulses, and so do the model's chain, the same receiver under the same
+sources (its gains read within 0.01 dB of the smooth receive run), and the
+two-tone deck. The smooth runs took 34% to 38% fewer time points at every
+corner (37507 against 57136 at tt, 36856 against 57138 at ss_cold), and at
+ss_cold 244 against 274 s of CPU, not side by side.
+
+The step, not the edge, makes most of the difference. On 20 ns stretches of
+the receive deck at ss_cold, with the gate read over the last 20 LO periods
+as the bench reads it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO and integration
+     - Time points
+     - Gate on
+     - Gate peak
+   * - pulse, 5 ps limit (the bench)
+     - 7158
+     - 30.49 ps
+     - 1.1127 V
+   * - pulse, reltol 1e-4
+     - 14046
+     - 29.59 ps
+     - 1.1053 V
+   * - pulse, 1 ps limit
+     - 22706
+     - 29.52 ps
+     - 1.1031 V
+   * - pulse, 0.5 ps limit
+     - 42448
+     - 29.48 ps
+     - 1.1029 V
+   * - pulse, 0.25 ps limit
+     - 82344
+     - 29.47 ps
+     - 1.1028 V
+   * - smooth a = 2 ps, 5 ps limit
+     - 5169
+     - 28.16 ps
+     - 1.0851 V
+   * - smooth a = 2 ps, trtol 1
+     - 12195
+     - 28.34 ps
+     - 1.0928 V
+   * - smooth a = 2 ps, reltol 1e-4
+     - 13898
+     - 28.56 ps
+     - 1.0926 V
+   * - smooth a = 2 ps, 0.5 ps limit
+     - 40034
+     - 28.95 ps
+     - 1.0950 V
+   * - smooth a = 2 ps, 0.25 ps limit
+     - 80030
+     - 28.96 ps
+     - 1.0952 V
+   * - smooth a = 1 ps, 5 ps limit
+     - 5320
+     - 28.57 ps
+     - 1.0925 V
+   * - smooth a = 1 ps, 0.5 ps limit
+     - 40034
+     - 29.33 ps
+     - 1.1006 V
+
+Converged, the a = 2 ps edge takes 0.51 ps and 7.6 mV off the gate at
+ss_cold, and a = 1 ps 0.15 ps and 2.3 mV (at tt, 0.07 ps with a = 2 ps).
+At the bench's settings (5 ps limit, reltol 1e-3) the pulse run reads 1.0 ps
+and 10 mV high, because each corner restarts the step small, and the smooth
+run 0.8 ps and 10 mV low, because it crosses each edge in the few steps
+that save the time points. Integrated to the same accuracy (reltol 1e-4),
+the two took the same number of points (13898 and 14046), so the smooth
+edge's saving is a looser integration of the LO edges, which the gate
+figures at ss_cold cannot spare. A 2.5 ps limit on the smooth run took
+more points (8033 at tt) than the pulses at 5 ps. The same table shows
+that the pulse bench's own ss_cold on-time of 30.5 ps, DR37's figure, is
+about 1 ps of integration error over a converged 29.5 ps, under the 30 ps
+budget.
+
+Model. The mixer block deck with the smooth LO moved the mixer factor by
+-10% at ff_hot (its held-current factor from 0.468 to 0.427) and by +2.7% at
+ss_cold, and the model's error against its chain from 0.024 to 0.361 dB at
+ss_cold (pulse / smooth, CI run of 23c3602 against ``signoff sim ... model``
+on the smooth block decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mixer factor
+     - Gate factor I
+     - Shunt, ohm
+     - Model gain, dB
+     - Model error, dB
+     - IIP3, dBm
+   * - tt
+     - 0.3905 / 0.3908
+     - 0.4484 / 0.4486
+     - 1097 / 1101
+     - 25.907 / 25.879
+     - 0.013 / 0.018
+     - -2.18 / -2.14
+   * - ss_hot
+     - 0.3631 / 0.3665
+     - 0.4504 / 0.4504
+     - 1808 / 1841
+     - 25.623 / 25.630
+     - 0.054 / 0.085
+     - -7.74 / -7.72
+   * - ss_cold
+     - 0.4032 / 0.4139
+     - 0.4469 / 0.4455
+     - 2122 / 2206
+     - 24.342 / 24.574
+     - 0.024 / 0.361
+     - 0.81 / 0.67
+   * - ff_hot
+     - 0.4139 / 0.3721
+     - 0.4444 / 0.4442
+     - 848 / 850
+     - 26.970 / 26.403
+     - 0.154 / 0.289
+     - -5.54 / -4.98
+   * - ff_cold
+     - 0.4152 / 0.4134
+     - 0.4476 / 0.4476
+     - 876 / 928
+     - 25.038 / 24.706
+     - 0.102 / 0.176
+     - -0.19 / 0.27
+
+The mixer block's four runs of 6 ns took 37 to 53 s of CPU each way, so it
+saves nothing it could give, and it keeps its pulses.
+
+I/Q. The iq deck's transient is 0.92 ns at a 2 ps step limit, and about half
+of each sample is operating points. With the smooth LO in series with the
+hold sources, its nominal runs (``--samples 0``, both LOs run by this note)
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error, dB
+     - Phase error, deg
+     - Skew, deg
+   * - tt
+     - 0.0065 / 0.0056
+     - 0.057 / 0.068
+     - -0.056 / -0.067
+   * - ss_hot
+     - 0.0145 / 0.0148
+     - 0.111 / 0.114
+     - -0.110 / -0.112
+   * - ss_cold
+     - 0.0139 / 0.0141
+     - 0.071 / 0.072
+     - -0.070 / -0.071
+   * - ff_hot
+     - 0.0027 / 0.0026
+     - 0.031 / 0.035
+     - -0.030 / -0.034
+   * - ff_cold
+     - 0.0035 / 0.0051
+     - 0.037 / 0.020
+     - -0.036 / -0.019
+
+Over the 30 samples at ss_cold, the gain error moved by up to 0.015 dB
+(sample 9, 0.207 to 0.217 dB, the worst of 30 with either LO), over the
+0.01 dB tolerance, and the phase error and skew by up to 0.018 degree (the
+worst phase error 1.032 to 1.014 degree, sample 26). A nominal run took 3.0
+to 5.0 s of CPU with either LO. The iq deck keeps its pulses: the smooth LO
+saves it nothing and moves the gain error of one sample past its tolerance.
+
+Wake-up. The first smooth wakeup runs skipped the LO's first pulses. The
+deck's step grows to 100 ps while the LO is still, and with no breakpoint
+at lo_start the first three pulses at tt brought their pins only to 1.07,
+0.53 and 0.81 V instead of 0.1 V. A PWL source on a node of its own, with
+corners at lo_start and at the first pulse, gives ngspice breakpoints there,
+and the runs then drove every pulse from the first. With it (pulse / smooth,
+the deck of commit 1cd2368):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - READY margin, ns
+     - Settled, us
+     - Output DC I, mV
+     - Output DC Q, mV
+   * - tt
+     - 167.75 / 167.75
+     - 0.3194 / 0.3194
+     - 0.010 / 0.025
+     - 0.196 / 0.170
+   * - ss_hot
+     - 153.86 / 153.76
+     - 0.3333 / 0.3334
+     - 0.074 / 0.106
+     - 0.207 / 0.006
+   * - ss_cold
+     - 145.86 / 145.66
+     - 0.3413 / 0.3415
+     - 0.112 / 0.118
+     - 0.063 / 0.013
+   * - ff_hot
+     - 186.84 / 186.84
+     - 0.3003 / 0.3003
+     - 0.093 / 0.073
+     - 0.206 / 0.220
+   * - ff_cold
+     - 165.64 / 166.65
+     - 0.3215 / 0.3205
+     - 0.063 / 0.084
+     - 0.163 / 0.155
+
+Every figure is within its tolerance except the Q output DC at ss_hot, which
+moved by 0.202 mV, from 0.207 to 0.006 mV, against the 0.2 mV allowed. With
+reltol 1e-4 at ss_hot both LOs read it within 0.012 mV of each other (0.014
+mV with pulses, 0.026 mV smooth) and every other figure alike, so the miss
+is the pulse run's own integration error at reltol 1e-3, 0.19 mV. The
+smooth runs took 46% fewer time points at tt (55742 against 103348) and 39%
+at ff_hot (62407 against 102715), and side by side 372 against 514 s of CPU
+at tt and 471 against 525 s at ff_hot. At the five corners they took 1890 s
+against the 2826 s of the CI run's wakeup runs, 33% less, with the machine
+as loaded. By the rule above the wakeup deck keeps its pulses, and this
+note proposes that it take the smooth LO of commit 1cd2368 once the output
+DC's tolerance is set from the bench's own integration error (about 0.2 mV at
+ss_hot). That would save about 15 CPU minutes of the CI run's 141, 11%.
+
+Two tones. The two-tone deck (about an hour of CPU a run) was not run whole.
+A copy cut to 150 ns at tt with -34 dBm a tone took 33096 time points and
+157 s of CPU with the smooth LO against 50416 and 209 s with the pulses, run
+side by side. Its outputs' LO-period means from 60 to 150 ns differed by
+1.7 mV (I) and 2.1 mV (Q) rms on tones of about 180 and 150 mV, about
+0.1 dB, as in the receive runs. A fit of the tones over 90 ns is
+ill-conditioned (tool notes), so no IIP3 was compared. It keeps its pulses
+with the receive deck.
+
+In all, the smooth LO cut the time points by a third or more where it ran
+(receive and chain 34% to 38%, wakeup 39% to 46%, two tones 34%), and the
+CPU by 10% to 33%, while the mixer block and iq saved nothing. Only the
+wakeup runs keep their figures, within what the bench resolves. The gate
+figures at ss_cold need a converged step more than a cheaper one.
+
+The pulse figures are those of the clean CI run of commit 23c3602 on this
+machine (23.8 minutes, 8489 s of CPU), whose run folder holds every bench's
+deck and log. ``signoff sim`` of the unchanged receive deck at ss_cold on the
+same commit read the same figures to the last printed digit (24.3186 dB,
+30.5212 ps, 1.112673 V, 13.157304 mW), and so did the unchanged wakeup deck
+at tt and ff_hot, with the LO pins saved beside its outputs. CPU times were
+read from /proc while the runs ran, on the same 8-core machine with 5 to 12
+ngspice runs on it at once, so those not taken side by side compare only
+within about a fifth (CPU time grows with the machine's load). Runs:
+``signoff sim`` on commit 23c3602 with ``benches/lo_smooth.sp``, of copies of
+the receive, wakeup, iq and two-tone decks and the model's mixer and chain
+decks with the smooth LO (receive, wakeup and model at the five corners, iq
+at the five corners with ``--samples 0`` and at ss_cold with its 30
+samples), the unchanged iq deck at the five corners with ``--samples 0``,
+the unchanged receive deck at ss_cold and wakeup deck at tt and ff_hot,
+the wakeup deck at ss_hot with reltol 1e-4 with each LO,
+20 ns copies of the receive deck at tt and ss_cold with each a, step limit
+and tolerance above, and 150 ns copies of the two-tone deck at tt, none of
+the copies kept.
