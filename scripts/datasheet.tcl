@@ -634,7 +634,9 @@ proc datasheet::write {run config_path commit date results readme data} {
             lappend rows [list $corner [number [dict get $figures vout_dc_i_mv]] [number [dict get $figures vout_dc_q_mv]]]
         }
         lappend text "The wakeup bench also prints the differential output DC at the end of its run,\
-            with the LO running, no RF input and no mismatch." ""
+            with the LO running, no RF input and no mismatch. These figures are about the size of the run's own\
+            integration error, which reached 0.19 mV at ss_hot against a run with a ten times tighter\
+            tolerance (design notes, smooth LO edges)." ""
         lappend text [list_table "Output DC with the LO running, $label" {Corner {I (mV)} {Q (mV)}} $rows] ""
     }
 
