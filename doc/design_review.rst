@@ -335,7 +335,7 @@ DR37 are repaired in the next cycle and are not in this table yet.
        its candidate time constants move the tone by more than 0.05 dB.
        ``make crossed`` runs the receive bench at every crossing and
        records its gain and quadrature, which must stay at least 23 dB.
-     - ``runs/crossed.txt`` at commit FINAL_CROSSED, the fit's tests in
+     - ``runs/crossed.txt`` at commit 23a5cb8 (23.55 dB at the gain-worst crossing, 26.80 dB at the best), the fit's tests in
        ``tests/measure.test``, and the gain row at every corner in the CI
        run of commit FINAL_CI.
    * - DR35
