@@ -177,7 +177,7 @@ outputs sit where leakage puts them (up to about 1.03 V at ss_hot). A
 receiver that has been in power-down for a long time starts from VCM, and
 one woken soon after power-up starts like the testbench. READY rises at
 least 145.9 ns after the latest settling of the testbench at every corner
-(ss_cold in the CI run of commit f91f794), against the 150 ns that the design aims for.
+(ss_cold in the CI run of commit 2d4a4e0), against the 150 ns that the design aims for.
 
 How the figures were taken
 --------------------------
@@ -196,7 +196,10 @@ what was simulated:
   schematic.
 - Mismatch rows take 30 fixed-seed samples at each corner.
 - The IIP3 and the model's agreement with the transistors come from the
-  real-number SystemVerilog model. A two-tone run on transistors at tt and
+  real-number SystemVerilog model. The receive testbench runs the whole
+  receiver on transistors once at each corner and then the model's block
+  runs, so the model is compared with the very run that gives the gain
+  row. A two-tone run on transistors at tt and
   ss_hot (``make two-tone``, not part of the sign-off run) reads -7.71 and
   -11.88 dBm at -34 dBm a tone, 4 to 5.5 dB under the model, for reasons
   given in the design notes.
@@ -221,7 +224,7 @@ schematic, but its testbench simulates the extracted core behind the LNA like
 every other testbench that holds it.
 
 The results below were read from the run folder of one ``.ci/run`` in a
-fresh clone of commit f91f794, which ran every configuration whole and
+fresh clone of commit 2d4a4e0, which ran every configuration whole and
 ended SIGNOFF PASS for both.
 
 .. include:: results.rst

@@ -337,16 +337,16 @@ DR37 are repaired in the next cycle and are not in this table yet.
        records its gain and quadrature, which must stay at least 23 dB.
      - ``runs/crossed.txt`` at commit 23a5cb8 (23.55 dB at the gain-worst crossing, 26.80 dB at the best), the fit's tests in
        ``tests/measure.test``, and the gain row at every corner in the CI
-       run of commit FINAL_CI.
+       run of commit 2d4a4e0.
    * - DR35
      - The CI run of commit 23c3602 needs at least 123 minutes on 2 cores
        of the slower machine kind, over CI's 120, before the divider
        variant and the trim add about a quarter.
      - medium
-     - One transistor run a corner for the receive rows and the model,
-       smooth LO edges where they agree with the pulses, a 10 ns final
-       window for the wakeup run, and operating points without dynamic
-       gmin stepping, to at most 0.6 of the CPU time of 23c3602 on the
-       same machine.
-     - The CI runs of commits 23c3602 and FINAL_CI in fresh clones on one
+     - One transistor run a corner for the receive rows and the model, a
+       10 ns final window for the wakeup run, and operating points without
+       dynamic gmin stepping. Smooth LO edges were tried and not taken,
+       because they moved the ss_cold gate on-time and the gain. The run
+       took 0.556 of the CPU time of 23c3602 on the same machine.
+     - The CI runs of commits 23c3602 and 2d4a4e0 in fresh clones on one
        machine, with their ratio in the README.
