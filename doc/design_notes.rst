@@ -1479,10 +1479,10 @@ less and under the 30 ps budget, the gain is 0.105 dB lower, the gate peak
 peak 23 mV and the LO buffer power 2.4%; at ff_hot the gain is 0.124 dB
 lower and the quadrature 0.35 degree off; at ff_cold the gain is 0.0501 dB
 lower, just past its bound; at tt the gate peak is 9 mV lower. The receive
-deck keeps its
-pulses, and so do the model's chain, the same receiver under the same
-sources (its gains read within 0.01 dB of the smooth receive run), and the
-two-tone deck. The smooth runs took 34% to 38% fewer time points at every
+deck keeps its pulses, and so does the two-tone deck. The model's chain of
+that commit, the same receiver under the same sources, read within 0.01 dB
+of the smooth receive run with the smooth LO, and it has since been folded
+into the receive bench. The smooth runs took 34% to 38% fewer time points at every
 corner (37507 against 57136 at tt, 36856 against 57138 at ss_cold), and at
 ss_cold 244 against 274 s of CPU, not side by side.
 
