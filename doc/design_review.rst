@@ -347,6 +347,7 @@ DR37 are repaired in the next cycle and are not in this table yet.
        10 ns final window for the wakeup run, and operating points without
        dynamic gmin stepping. Smooth LO edges were tried and not taken,
        because they moved the ss_cold gate on-time and the gain. The run
-       took 0.556 of the CPU time of 23c3602 on the same machine.
+       took 0.556 and 0.599 of the CPU time of two runs of 23c3602 on the
+       same machine.
      - The CI runs of commits 23c3602 and 2d4a4e0 in fresh clones on one
        machine, with their ratio in the README.

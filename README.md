@@ -26,7 +26,7 @@ All figures below come from one run of `.ci/run` (`make test`, every configurati
 
 <!-- BEGIN RESULTS TABLE, written by make datasheet -->
 
-Figures of the run of commit f91f794 on 2026-12-21, as in the datasheet.
+Figures of the run of commit 2d4a4e0 on 2026-12-21, as in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -137,9 +137,9 @@ The run cost is judged as a ratio against commit 23c3602, both runs in fresh clo
 |---|---|---|
 | commit 23c3602, at the start of the session | 23.8 minutes | 141.5 minutes (8378.9 s + 110.2 s) |
 | commit 2d4a4e0 | 13.5 minutes | 78.6 minutes (4636.8 s + 79.2 s) |
-| commit 23c3602 again, right after 2d4a4e0 | BASE2_WALL | BASE2_CPU |
+| commit 23c3602 again, right after 2d4a4e0 | 21.7 minutes | 131.2 minutes (7769.3 s + 100.2 s) |
 
-The CPU time of 2d4a4e0 is 0.556 of the first run of 23c3602 and BASE2_RATIO of the second, within the target of 0.6, and the run took 13.5 minutes, within the 30 minutes that the specification aims for on 8 cores. The longest single run was the receive run at ff_cold, 6.4 minutes, well within the bound of 25 minutes, and the whole run within the bound of 60 minutes. Each bench's `minutes` is at least three times its longest run here.
+The CPU time of 2d4a4e0 is 0.556 of the first run of 23c3602 and 0.599 of the second, within the target of 0.6 both times but only just against the run beside it. The two runs of the same commit differ by 7%, so a ratio on this machine holds to within a few hundredths, and the run took 13.5 minutes, within the 30 minutes that the specification aims for on 8 cores. The longest single run was the receive run at ff_cold, 6.4 minutes, well within the bound of 25 minutes, and the whole run within the bound of 60 minutes. Each bench's `minutes` is at least three times its longest run here.
 
 The cuts, in the order of their yield:
 - The receive bench runs the receive deck once a corner and compares the model with it, so the model bench and its 170 ns chain, which repeated the receive deck, are gone. The five receive runs took 1609 s with the model's block runs in them, against 1789 s for the receive runs and 1984 s for the model runs of 23c3602.
