@@ -990,7 +990,9 @@ worse, so the spread stays small while the tone is off: a 56 mV tone under
 record lists gain_db, gain_i_db, gain_q_db and quadrature_deg for each,
 read by name from the run's own output, whether the bench is a deck with a
 post or a command. A crossing without one of them is a gap and fails the
-target. The record has not been rerun since.
+target. Rerun on commit 23a5cb8, every crossing gave both gains, 23.55 dB
+at ss_bcs_low_cold and 24.35 to 26.80 dB at the other seven, with spreads of
+at most 0.023 dB (``runs/crossed.txt``).
 Runs: the receive.dat of each corner's receive run in the CI run of commit
 23c3602, whose own post printed the old figures, read again by the new
 post, and ``signoff sim
