@@ -1,4 +1,4 @@
-Subvane power-down current, whole IP entered from the active state, clock stopped, LO static
+Subvane power-down current, whole IP entered from the active state, LO static, clock stopped and then running
 .include ../spice/coil.sp
 .include ../spice/lna.sp
 .include ../spice/bias.sp
@@ -25,8 +25,10 @@ XRX RF_IN LOB_0 LOB_90 LOB_180 LOB_270 BIAS_EN LNA_EN CLAMP OUT_IP OUT_IN OUT_QP
 VDD vdd 0 {vdd}
 VDDLO vddlo 0 {vdd}
 
-* CLOCK FOR THE WAKE-UP ONLY, THEN STOPPED LOW
-VCLK clk_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n 70)
+* CLOCK FOR THE WAKE-UP, STOPPED LOW, RUNNING AGAIN FROM 20 US
+* A user may leave CLK running while EN is low.
+VCLK clk_wake 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n 70)
+VCLKPD clk_source clk_wake pulse(0 {vdd} 20.005u 200p 200p 9.8n 20n 22)
 RCLK clk_source clk 50
 
 * EN: RESET AT 20 NS, AWAKE FROM 200 NS, DOWN AT 1.5 US
@@ -59,7 +61,7 @@ CLQN oqn 0 2p
 * with a time constant near 6 us at ff_hot, so the run is long enough for the
 * VCM check. A step of at most 20 ns keeps the idle stretches cheap.
 .save v(xip.clamp) v(xip.bias_en) v(ready) v(xip.xrx.vcm) i(VDD) i(VDDLO)
-.tran 1n 20u 0 20n
+.tran 1n 20.44u 0 20n
 
 .control
 run
@@ -73,12 +75,17 @@ echo "bias_en $&bias_en" >> levels.txt
 echo "vcm $&vcm" >> levels.txt
 
 * SUPPLY CURRENTS
-* Each state is read over the two halves of the last 1 us before the next
-* event, 7.5 us after power-down with the pins high and 9 us after they fall.
-let start = 9e-6
-foreach state high low
-  let middle = start + 0.5e-6
-  let stop = start + 1e-6
+* Each state is read over the two halves of a window before the next event:
+* 7.5 us after power-down with the pins high, 9 us after they fall, and 20
+* clock periods with the pins low, from 35 ns after CLK starts again. The
+* clock window starts and ends mid-way through a low phase.
+compose starts values 9e-6 19e-6 20.04e-6
+compose spans values 1e-6 1e-6 0.4e-6
+let index = 0
+foreach state high low clock
+  let start = starts[index]
+  let middle = start + spans[index]/2
+  let stop = start + spans[index]
   foreach supply vdd vddlo
     meas tran first_{$state}_$supply avg i($supply) from=$&start to=$&middle
     meas tran second_{$state}_$supply avg i($supply) from=$&middle to=$&stop
@@ -87,7 +94,7 @@ foreach state high low
     echo "{$state}_{$supply}_first_ua $&first_ua" >> levels.txt
     echo "{$state}_{$supply}_second_ua $&second_ua" >> levels.txt
   end
-  let start = 19e-6
+  let index = index + 1
 end
 .endc
 .end

@@ -713,12 +713,14 @@ proc measure::check_vcm {vcm vdd band} {
     }
 }
 
-# Power-down current with the LO pins resting high and low, in uA, from each supply's
-# means over the two halves of the state's window. Halves that differ by more than
-# 'drift' of the state's current show a window that has not settled.
+# Power-down current in each state (LO pins high, LO pins low, and CLK running
+# with the LO pins low), in uA, from each supply's means over the two halves of
+# the state's window. Halves that differ by more than 'drift' of the state's
+# current show a window that has not settled.
 proc measure::powerdown {values drift} {
     set figures [dict create]
-    foreach state {high low} {
+    set totals {}
+    foreach state {high low clock} words {{with the LO pins high} {with the LO pins low} {with the clock running}} {
         set first 0.0
         set second 0.0
         foreach supply {vdd vddlo} {
@@ -730,14 +732,16 @@ proc measure::powerdown {values drift} {
         }
         set total [expr {($first + $second) / 2.0}]
         if {$total <= 0} {
-            error [format "the supplies deliver %.4g uA with the LO pins %s, which is no power-down reading" $total $state]
+            error [format "the supplies deliver %.4g uA %s, which is no power-down reading" $total $words]
         }
         if {abs($second - $first) > $drift * $total} {
-            error [format "with the LO pins %s the current moves from %.4f to %.4f uA within its window, so it has not settled" $state $first $second]
+            error [format "%s the current moves from %.4f to %.4f uA within its window, so it has not settled" \
+                [string toupper $words 0] $first $second]
         }
         dict set figures idd_${state}_ua $total
+        lappend totals $total
     }
-    dict set figures idd_ua [expr {max([dict get $figures idd_high_ua], [dict get $figures idd_low_ua])}]
+    dict set figures idd_ua [tcl::mathfunc::max {*}$totals]
     return $figures
 }
 
@@ -883,7 +887,8 @@ proc measure::post {bench} {
             check_reset [value $values clamp] [value $values bias_en] $vdd
             check_vcm [value $values vcm] $vdd 0.02
             set figures [dict merge [powerdown $values 0.01] [dict create vcm_v [value $values vcm]]]
-            print $figures {idd_ua idd_high_ua idd_low_ua idd_high_vdd_ua idd_high_vddlo_ua idd_low_vdd_ua idd_low_vddlo_ua vcm_v}
+            print $figures {idd_ua idd_high_ua idd_low_ua idd_clock_ua idd_high_vdd_ua idd_high_vddlo_ua idd_low_vdd_ua
+                idd_low_vddlo_ua idd_clock_vdd_ua idd_clock_vddlo_ua vcm_v}
         }
         two_tone {
             set settings [read_values [file join $folder two_tone.txt]]

@@ -569,11 +569,16 @@ test vcm-not-in-levels {a levels file without VCM voids the run} -body {
     measure::value [dict create clamp 1.32 bias_en 0.0] vcm
 } -returnCodes error -match glob -result {no value vcm*}
 
-# Levels of a power-down run, each supply's two half-window means in uA.
-proc standby {high_vdd high_vddlo low_vdd low_vddlo {high_step 0.0} {low_step 0.0}} {
+# Levels of a power-down run, each supply's two half-window means in uA. Each
+# state (high, low, clock) is {vdd vddlo}, with an optional step of VDDLO
+# across the window.
+proc standby {high low clock} {
     set values [dict create]
-    foreach state {high low} vdd [list $high_vdd $low_vdd] vddlo [list $high_vddlo $low_vddlo] \
-            step [list $high_step $low_step] {
+    foreach state {high low clock} reading [list $high $low $clock] {
+        lassign $reading vdd vddlo step
+        if {$step eq ""} {
+            set step 0.0
+        }
         dict set values ${state}_vdd_first_ua $vdd
         dict set values ${state}_vdd_second_ua $vdd
         dict set values ${state}_vddlo_first_ua [expr {$vddlo - $step / 2.0}]
@@ -583,38 +588,56 @@ proc standby {high_vdd high_vddlo low_vdd low_vddlo {high_step 0.0} {low_step 0.
 }
 
 test standby-low-worse {pins low leaking more sets the figure, with each supply apart} -body {
-    set figures [measure::powerdown [standby 3.2 0.8 3.1 1.2] 0.01]
+    set figures [measure::powerdown [standby {3.2 0.8} {3.1 1.2} {3.0 1.1}] 0.01]
     list [near [dict get $figures idd_ua] 4.3 1e-9] [near [dict get $figures idd_high_ua] 4.0 1e-9] \
         [near [dict get $figures idd_low_ua] 4.3 1e-9] [near [dict get $figures idd_high_vddlo_ua] 0.8 1e-9] \
-        [near [dict get $figures idd_low_vdd_ua] 3.1 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.2 1e-9]
-} -result {1 1 1 1 1 1}
+        [near [dict get $figures idd_low_vdd_ua] 3.1 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.2 1e-9] \
+        [near [dict get $figures idd_clock_ua] 4.1 1e-9]
+} -result {1 1 1 1 1 1 1}
 
 test standby-high-worse {pins high leaking more sets the figure} -body {
-    set figures [measure::powerdown [standby 3.1 1.2 3.2 0.8] 0.01]
+    set figures [measure::powerdown [standby {3.1 1.2} {3.2 0.8} {3.0 1.1}] 0.01]
     list [near [dict get $figures idd_ua] 4.3 1e-9] [near [dict get $figures idd_high_ua] 4.3 1e-9] \
         [near [dict get $figures idd_high_vdd_ua] 3.1 1e-9]
 } -result {1 1 1}
 
+test standby-clock-worse {a running clock drawing the most sets the figure, whichever LO state is next} -body {
+    set first [measure::powerdown [standby {3.1 1.2} {3.2 0.8} {22.0 0.7}] 0.01]
+    set second [measure::powerdown [standby {3.2 0.8} {3.1 1.2} {22.0 0.7}] 0.01]
+    list [near [dict get $first idd_ua] 22.7 1e-9] [near [dict get $second idd_ua] 22.7 1e-9] \
+        [near [dict get $first idd_clock_vdd_ua] 22.0 1e-9] [near [dict get $first idd_clock_vddlo_ua] 0.7 1e-9] \
+        [near [dict get $second idd_low_ua] 4.3 1e-9]
+} -result {1 1 1 1 1}
+
 test standby-halves {each state is the mean of its two halves} -body {
-    set figures [measure::powerdown [standby 3.0 1.0 3.0 1.0 0.02 -0.03] 0.01]
-    list [near [dict get $figures idd_high_ua] 4.0 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.0 1e-9]
-} -result {1 1}
+    set figures [measure::powerdown [standby {3.0 1.0 0.02} {3.0 1.0 -0.03} {3.0 1.0 0.03}] 0.01]
+    list [near [dict get $figures idd_high_ua] 4.0 1e-9] [near [dict get $figures idd_low_vddlo_ua] 1.0 1e-9] \
+        [near [dict get $figures idd_clock_ua] 4.0 1e-9]
+} -result {1 1 1}
 
 test standby-unsettled {a window whose halves differ by 2% voids the run} -body {
-    measure::powerdown [standby 3.0 1.0 3.0 1.0 0.08] 0.01
-} -returnCodes error -match glob -result {with the LO pins high the current moves from 3.9600 to 4.0400 uA*}
+    measure::powerdown [standby {3.0 1.0 0.08} {3.0 1.0} {3.0 1.0}] 0.01
+} -returnCodes error -match glob -result {With the LO pins high the current moves from 3.9600 to 4.0400 uA*}
 
 test standby-falling {a falling current is as unsettled as a rising one} -body {
-    measure::powerdown [standby 3.0 1.0 3.0 1.0 0.0 -0.08] 0.01
-} -returnCodes error -match glob -result {with the LO pins low the current moves from 4.0400 to 3.9600 uA*}
+    measure::powerdown [standby {3.0 1.0} {3.0 1.0 -0.08} {3.0 1.0}] 0.01
+} -returnCodes error -match glob -result {With the LO pins low the current moves from 4.0400 to 3.9600 uA*}
+
+test standby-clock-unsettled {a clock window whose halves differ by 2% voids the run} -body {
+    measure::powerdown [standby {3.0 1.0} {3.0 1.0} {3.0 1.0 0.08}] 0.01
+} -returnCodes error -match glob -result {With the clock running the current moves from 3.9600 to 4.0400 uA*}
 
 test standby-negative {a supply that takes current back voids the run} -body {
-    measure::powerdown [standby 3.0 1.0 -3.0 1.0] 0.01
+    measure::powerdown [standby {3.0 1.0} {-3.0 1.0} {3.0 1.0}] 0.01
 } -returnCodes error -match glob -result {the supplies deliver -2 uA with the LO pins low*}
 
 test standby-missing {a state without its VDDLO reading voids the run} -body {
-    measure::powerdown [dict remove [standby 3.0 1.0 3.0 1.0] low_vddlo_second_ua] 0.01
+    measure::powerdown [dict remove [standby {3.0 1.0} {3.0 1.0} {3.0 1.0}] low_vddlo_second_ua] 0.01
 } -returnCodes error -match glob -result {no value low_vddlo_second_ua*}
+
+test standby-no-clock {a run without the clock state voids the run} -body {
+    measure::powerdown [dict remove [standby {3.0 1.0} {3.0 1.0} {3.0 1.0}] clock_vdd_first_ua] 0.01
+} -returnCodes error -match glob -result {no value clock_vdd_first_ua*}
 
 # TWO TONES
 
