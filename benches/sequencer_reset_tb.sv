@@ -54,6 +54,7 @@ module sequencer_reset_tb;
 
   // Every register of the sequencer
   task automatic scramble();
+    dut.gate_open = 1'bx;
     dut.en_meta = 1'bx;
     dut.en_sync = 1'bx;
     dut.count = 'x;

@@ -22,7 +22,9 @@ set_output_delay -min 0.0 -clock clk [all_outputs]
 # EN is asynchronous. On the first clock edge after EN rises only the
 # synchroniser's first stage loads a new value, and every other register
 # loads its reset value again, so the release is bounded to one period and
-# has no hold check.
+# has no hold check. EN also opens the clock gate, and an EN that meets the
+# gate's latch as it closes can at worst cut that first edge short, which
+# the same argument covers.
 set_input_delay 0.0 -clock clk [get_ports EN]
 set_max_delay -ignore_clock_latency $period -from [get_ports EN]
 set_false_path -hold -from [get_ports EN]
