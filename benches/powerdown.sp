@@ -27,12 +27,13 @@ VDDLO vddlo 0 {vdd}
 
 * CLOCK FOR THE WAKE-UP, STOPPED LOW, RUNNING AGAIN FROM 20 US
 * A user may leave CLK running while EN is low.
-VCLK clk_wake 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n 70)
+VCLK clk_wake 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n 40)
 VCLKPD clk_source clk_wake pulse(0 {vdd} 20.005u 200p 200p 9.8n 20n 22)
 RCLK clk_source clk 50
 
-* EN: RESET AT 20 NS, AWAKE FROM 200 NS, DOWN AT 1.5 US
-VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 1.5u {vdd} 1.5002u 0)
+* EN: RESET AT 20 NS, AWAKE FROM 200 NS, DOWN AT 0.9 US
+* READY rises near 690 ns, so the receiver is awake for about 200 ns.
+VEN en_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 0.9u {vdd} 0.9002u 0)
 REN en_source en 50
 
 * NO RF, LO STOPPED HIGH, THEN LOW FROM 10 US
@@ -65,7 +66,7 @@ CLQN oqn 0 2p
 
 .control
 run
-meas tran ready_awake_v find v(ready) at=1.45u
+meas tran ready_awake_v find v(ready) at=0.85u
 meas tran clamp find v(xip.clamp) at=20u
 meas tran bias_en find v(xip.bias_en) at=20u
 meas tran vcm avg v(xip.xrx.vcm) from=19u to=20u
@@ -76,7 +77,7 @@ echo "vcm $&vcm" >> levels.txt
 
 * SUPPLY CURRENTS
 * Each state is read over the two halves of a window before the next event:
-* 7.5 us after power-down with the pins high, 9 us after they fall, and 20
+* 8.1 us after power-down with the pins high, 9 us after they fall, and 20
 * clock periods with the pins low, from 35 ns after CLK starts again. The
 * clock window starts and ends mid-way through a low phase.
 compose starts values 9e-6 19e-6 20.04e-6
