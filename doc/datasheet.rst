@@ -33,7 +33,8 @@ Pins
      - Four-phase LO, active-low 25% pulses at 5.25 GHz. LOB_90 is centred a
        quarter period after LOB_0, so the Q output leads the I output for an
        RF tone above the LO. Each pin drives one inverter, which drives one
-       mixer switch.
+       mixer switch. While the LO is stopped with EN high, hold every pin
+       high.
    * - CLK
      - input
      - Sequencer clock, 50 MHz. It can be stopped in power-down.
@@ -214,6 +215,10 @@ what was simulated:
   behind their 50 ohm (3.10 mW at tt). A CMOS driver from a supply would
   spend 4 C VDD^2 f into the four pins, about 5.6 mW at tt with 184 fF each,
   a hand estimate.
+- The offset rows are taken with the LO stopped and every LO pin held
+  high, so every switch is open. With the LO pins held low while EN is
+  high, every switch is on and ties the four TIA inputs together through
+  the RF node, and the offset fails the row.
 - The power-down current is the worse of two static LO states, every LO
   pin high and every LO pin low, and a VCM more than 20 mV from VDD/4 voids
   the run.
