@@ -37,7 +37,7 @@ Pins
        high.
    * - CLK
      - input
-     - Sequencer clock, 50 MHz. It can be stopped in power-down.
+     - Sequencer clock, 50 MHz. It can run or be stopped in power-down.
    * - EN
      - input
      - High wakes the receiver. Low resets the sequencer at once and powers
@@ -121,9 +121,11 @@ While EN is low, BIAS_EN and LNA_EN are low and CLAMP is high. The bias,
 the LNA, the TIAs, the precharge divider and the LO buffers are off, the LO
 buffers' supply header is open and pull-downs hold every switch gate low.
 Each output pair is shorted and held at VCM (VDD/4) by an rhigh divider. The
-LO must be static, with its pins at either level, and the clock may be
-stopped. EN must be held low until VDD has reached 1.08 V, so that the
-sequencer starts from its reset state.
+LO must be static, with its pins at either level. The clock can run or be
+stopped, because EN low also closes the sequencer's clock gate (the kit's
+integrated clock gate, sg13g2_lgcp_1, at the root of its clock tree), so no
+clock edge reaches its clock buffers or flip-flops. EN must be held low until
+VDD has reached 1.08 V, so that the sequencer starts from its reset state.
 
 When EN rises, the sequencer synchronises it in two flip-flops and counts
 clock periods. BIAS_EN starts the bias and a precharge divider of about
@@ -219,9 +221,9 @@ what was simulated:
   high, so every switch is open. With the LO pins held low while EN is
   high, every switch is on and ties the four TIA inputs together through
   the RF node, and the offset fails the row.
-- The power-down current is the worse of two static LO states, every LO
-  pin high and every LO pin low, and a VCM more than 20 mV from VDD/4 voids
-  the run.
+- The power-down current is the worst of three states: every LO pin high
+  and every LO pin low with the clock stopped, and every LO pin low with the
+  clock running at 50 MHz. A VCM more than 20 mV from VDD/4 voids the run.
 
 Note that the row titles are the about lines of the sign-off configuration,
 which keep the specification's wording. The S11 row is worded for the

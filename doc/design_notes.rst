@@ -1755,3 +1755,37 @@ the wakeup deck at ss_hot with reltol 1e-4 with each LO,
 20 ns copies of the receive deck at tt and ss_cold with each a, step limit
 and tolerance above, and 150 ns copies of the two-tone deck at tt, none of
 the copies kept.
+
+Clock left running in power-down
+--------------------------------
+
+The datasheet lets CLK run while EN is low, but the powerdown bench stopped
+the clock before it read the current. EN held every flip-flop in reset, while
+each clock edge still switched the three clock buffers and every flip-flop's
+clock inverters. With a third state in the bench, CLK running at 50 MHz and
+every LO pin low, the old sequencer read 22.82 uA at ff_hot against the
+10 uA row, and 4.53 uA with the clock stopped.
+
+The sequencer now gates its clock at the root of the tree with the kit's
+integrated clock gate (sg13g2_lgcp_1), whose latch takes EN, and the flow
+builds the clock tree behind it. Icarus and the d_cosim runs take the cell's
+function, a latch that is open while CLK is low and an AND. The bench then
+reads 5.43 uA with the clock running, 4.56 uA with the pins low and
+4.17 uA with them high. About 0.9 uA of the running clock's share remains,
+drawn by the gate's own clock inverters, which still follow CLK.
+
+At the bench's 20 ns step limit the charge of each clock period depends on
+where the steps fall. A copy that integrated each supply current in the
+circuit read 23.10 and 21.84 uA from VDD in alternate runs of about nine
+periods on the old sequencer, and a window placed across such a change
+voided the run on the 1% check between its halves. With the gate the
+running clock's share is small, and the same relative error would move the
+reading by about 0.05 uA. The halves of its clock window agree within 0.5%.
+
+The bench's wake-up now ends at 0.9 us, about 200 ns after READY, instead of
+1.5 us. The 30 clock periods it dropped read no figure, and the run at
+ff_hot took 3.5 minutes instead of 4.7, alone on this machine, which pays
+for the clock window. Every figure moved by less than 0.1%. Runs:
+``signoff sim signoff/subvane.toml powerdown --corner ff_hot`` on commit
+1e0b464, and on commit a8db037 with the powerdown deck of 1e0b464, and the
+copy on a8db037, not kept.
