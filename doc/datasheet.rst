@@ -180,7 +180,7 @@ outputs sit where leakage puts them (up to about 1.03 V at ss_hot). A
 receiver that has been in power-down for a long time starts from VCM, and
 one woken soon after power-up starts like the testbench. READY rises at
 least 145.9 ns after the latest settling of the testbench at every corner
-(ss_cold in the CI run of commit 2d4a4e0), against the 150 ns that the design aims for.
+(ss_cold in the CI run of commit cf7e60f), against the 150 ns that the design aims for.
 
 How the figures were taken
 --------------------------
@@ -231,7 +231,7 @@ schematic, but its testbench simulates the extracted core behind the LNA like
 every other testbench that holds it.
 
 The results below were read from the run folder of one ``.ci/run`` in a
-fresh clone of commit 2d4a4e0, which ran every configuration whole and
+fresh clone of commit cf7e60f, which ran every configuration whole and
 ended SIGNOFF PASS for both.
 
 .. include:: results.rst

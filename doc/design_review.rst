@@ -351,3 +351,10 @@ DR37 are repaired in the next cycle and are not in this table yet.
        same machine.
      - The CI runs of commits 23c3602 and 2d4a4e0 in fresh clones on one
        machine, with their ratio in the README.
+   * - DR38
+     - CLK running with EN low still switched the sequencer's clock tree
+       and flip-flops, 22.82 uA at ff_hot.
+     - high
+     - EN gates the clock at the tree's root through sg13g2_lgcp_1.
+     - The powerdown and powerdown_clock rows in the CI run of commit
+       cf7e60f.

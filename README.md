@@ -22,11 +22,11 @@ The datasheet, with pins, operating conditions, the wake-up sequence, results ov
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit 2d4a4e0, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-21. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
+All figures below come from one run of `.ci/run` (`make test`, every configuration in `signoff/` run whole) on commit cf7e60f, in a fresh clone with ../shared beside it and an empty HOME on 2026-12-22. Both configurations ended SIGNOFF PASS, and every planted fault was caught (four patches in five fault runs). rx_core, the mixer switches with both TIA input pairs and their feedback, ran as extracted from its layout, with its parallel fingers merged, in every bench that holds it, which is every row below except the LO pin load (a block bench of the LO buffer). The other analog blocks ran as SPICE schematics with estimated wire loads, the LNA's input device and cascode on the kit's RF MOS (rfmode=1), the wakeup bench co-simulated the sequencer, and the powerdown bench simulated it as the kit's standard cells from the netlist of its OpenROAD flow. Worst means the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) and, where a row has samples, over 30 fixed-seed mismatch samples at each corner. The table is written by `make datasheet` from that run's folder, as is the datasheet's.
 
 <!-- BEGIN RESULTS TABLE, written by make datasheet -->
 
-Figures of the run of commit 2d4a4e0 on 2026-12-21, as in the datasheet.
+Figures of the run of commit cf7e60f on 2026-12-22, as in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Figures of the run of commit 2d4a4e0 on 2026-12-21, as in the datasheet.
 | I/Q phase mismatch, worst mismatch sample, baseband AC response plus LO-buffer skew, extracted core | at most 2 deg | 1.207 deg | ss_hot sample 26 | met |
 | Wake-up from EN to outputs within 5 mV of final, no RF input, transistors with the sequencer | at most 2 us | 0.4872 us | ss_hot | met |
 | Supply power with LO running | at most 21 mW | 17.69 mW | tt | met |
-| Power-down current at fast, 1.32 V and 105 C, transistors | at most 10 uA | 4.53 uA | ff_hot | met |
+| Power-down current at fast, 1.32 V and 105 C, transistors | at most 10 uA | 5.427 uA | ff_hot | met |
 | IIP3, two tones 500 kHz apart near 4 MHz, model | at least -15 dBm | -7.745 dBm | ss_hot | met (stretch) |
 | S11 over 5.15 to 5.35 GHz, schematic | at most -10 dB | -14.69 dB | ff_cold | met (stretch) |
 | Main function on transistors at typical: an RF tone 4 MHz above the LO converted to I and Q | at least 22 dB | 25.92 dB | tt | met |
@@ -49,11 +49,12 @@ Figures of the run of commit 2d4a4e0 on 2026-12-21, as in the datasheet.
 | Model conversion gain against the transistors at 4 MHz | at most 1 dB | 0.1544 dB | ff_hot | met |
 | Sequencer self-checking bench around the model, failed checks | at most 0 | 0 | tt | met |
 | Sequencer reset test in Icarus, unknown outputs after reset | at most 0 | 0 | tt | met |
-| Sequencer setup slack at slow and fast with a 5% derate | at least 0 ns | 15.03 ns | tt | met |
-| Sequencer hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1241 ns | tt | met |
+| Sequencer setup slack at slow and fast with a 5% derate | at least 0 ns | 14.88 ns | tt | met |
+| Sequencer hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1146 ns | tt | met |
 | Sequencer routed with no violation | at most 0 | 0 | tt | met |
 | READY rises only once every output is within 5 mV of its final value | at least 0 ns | 145.9 ns | ss_cold | met |
 | TIA outputs within 5 mV of their final values after a start from both rails, clamp released | at most 1000 ns | 324.5 ns | ss_cold | met |
+| Power-down current at fast, 1.32 V and 105 C, transistors, CLK running at 50 MHz and every LO pin low | at most 10 uA | 5.427 uA | ff_hot | met |
 | Load of each LO pin on the later on-chip divider, from the charge of a full swing | at most 200 fF | 195 fF | ff_cold | met |
 | Model I output offset from the TIA block runs at the corner, nominal circuit, LO stopped | -12 to 12 mV | 0 mV | tt | met |
 
@@ -70,6 +71,8 @@ The LNA noise figure reads 1.37 dB (ff_cold) to 2.95 dB (ss_hot) on the kit's RF
 The receive bench also prints the switch gate drive and the LO power. Its post now reads each gate's time above VCM + VT + 0.1 V from interpolated crossings, because ngspice's integral of the comparison counted whole time steps of about 3.7 ps. At tt the gates peak at 1.29 V and stay above that level for 50.3 ps of each period, with 6.30 mW drawn from VDDLO. At ss_cold they peak at 1.11 V and stay above it for 30.5 ps, just over the 30 ps first budgeted for it. That reading carries about 1 ps of integration error. Copies of the deck cut to 20 ns, with the step limit refined until the figure stops moving, read 29.5 ps at ss_cold, under the budget, which `signoff/pending` lists (design notes, smooth LO edges). The gain row still holds there. The bench's four LO sources spend 3.10 mW behind their 50 ohm at tt (`lo_drive_mw`), which no supply row sees. A CMOS driver from a supply would spend 4 C VDD^2 f, about 5.6 mW with the 184 fF pins, a hand estimate.
 
 The wake-up is 0.487 us at every corner: READY rises at count 22, 145.9 ns (ss_cold) to 186.8 ns (ff_hot) after the outputs settle. The wider second stage settles 7 ns later at ss_cold than before, so the margin there is 4 ns under the 150 ns that the design aims for, which `signoff/pending` lists.
+
+Power-down reads 5.43 uA at ff_hot with CLK running at 50 MHz and every LO pin low, the worst of the powerdown bench's three states, and 4.56 uA (pins low) and 4.17 uA (pins high) with the clock stopped. EN low closes the sequencer's clock gate (sg13g2_lgcp_1) at the root of its clock tree, so a running clock reaches only the gate's own clock inverters, which draw the remaining 0.87 uA from VDD.
 
 The model's IIP3, a stretch row, reads -7.74 dBm at ss_hot, -5.54 dBm at ff_hot, -2.18 dBm at tt, -0.19 dBm at ff_cold and 0.81 dBm at ss_cold. Two tones on transistors with the extracted core (`make two-tone`, record in `runs/two_tone.txt`) read -7.71 dBm at tt and -11.88 dBm at ss_hot at -34 dBm a tone, so the row holds on transistors too, but the model is about 4 to 5.5 dB optimistic. At -28 dBm a tone the two-tone peaks clip the outputs, and at -40 dBm the products sink into the transient's integration error, so the record's IM3 slope is not the 3 dB per dB of a clean cubic. Block runs show why (the TIA's two-tone IM3 above its single-tone coefficient, and a third-order term of the LNA and switches with the LO running that the model lacks), and the gap stands on `signoff/pending`.
 
@@ -114,34 +117,33 @@ There are two configurations. `signoff/subvane.toml` (kind models) holds every r
 
 ## Run times
 
-Measured in the CI run of commit 2d4a4e0, on a machine with 8 cores, with one ngspice thread per run and every run of a configuration sharing the cores, and nothing else running on the machine. Times are wall-clock seconds of one run, from the start of its deck or command to the last file that it wrote, read from the run folders.
+Measured in the CI run of commit cf7e60f, on a machine with 8 cores, with one ngspice thread per run and every run of a configuration sharing the cores, and nothing else running on the machine. Times are wall-clock seconds of one run, from the start of its deck or command to the last file that it wrote, read from the run folders. This machine is slower than the one that ran commit 2d4a4e0, whose runs took about 0.3 to 0.7 of these times.
 
 | Bench | One run | Runs in CI |
 |---|---|---|
-| wakeup | 375 s at tt (325 to 375 s over the corners) | 5 |
-| receive | 314 s at tt (274 to 385 s), of which the receive deck took 229 s (197 to 298 s) and the model's block runs the rest | 5 |
-| powerdown | 147 s at ff_hot | 1 |
-| startup | 39 s at tt (30 to 39 s) | 5 |
-| tia_loop | 6 s at tt (6 to 11 s) | 5, and 5 more for the Miller fault (6 to 13 s) |
-| lo_buffer_pulse | 7 s at ff_cold | 1 |
-| model_offset | 5 to 7 s | 5, and 5 more for the TIA-load fault (6 to 10 s) |
-| iq | 2.4 to 4.8 s a sample | 150 |
-| offset | 0.5 to 0.7 s a sample (0.5 to 1.6 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (0.5 to 1.0 s) |
-| lna_noise, s11 | 1 to 2 s | 5 each |
+| wakeup | 1143 s at tt (1080 to 1380 s over the corners) | 5 |
+| receive | 583 s at tt (547 to 682 s), of which the receive deck took 462 s (428 to 554 s) and the model's block runs the rest | 5 |
+| powerdown | 165 s at ff_hot | 1 |
+| startup | 59 s at tt (59 to 63 s) | 5 |
+| tia_loop | 12 s at tt (8 to 22 s) | 5, and 5 more for the Miller fault (9 to 22 s) |
+| lo_buffer_pulse | 13 s at ff_cold | 1 |
+| model_offset | 11 to 13 s | 5, and 5 more for the TIA-load fault (12 to 14 s) |
+| iq | 4.1 to 9.0 s a sample | 150 |
+| offset | 0.7 to 1.7 s a sample (0.7 to 2.8 s on the rx_core configuration) | 150 and 150, and 150 more for the TIA-load fault (0.7 to 1.5 s) |
+| lna_noise, s11 | 1 to 3 s | 5 each |
 | core_caps | 1 s or less | 5 |
-| sequencer, flow | 1 s or less | 1 each, and 1 more sequencer run for the READY fault |
+| sequencer, flow | 2 s or less | 1 each, and 1 more sequencer run for the READY fault |
 
 The run cost is judged as a ratio against commit 23c3602, both runs in fresh clones with ../shared beside them and an empty HOME, on the same machine with nothing else running (`/usr/bin/time` around `.ci/run`). The clone of 23c3602 took the lock that it was written for, because the present lock reads the model's rows from the receive bench.
 
 | Run | Wall-clock | CPU (user + system) |
 |---|---|---|
-| commit 23c3602, at the start of the session | 23.8 minutes | 141.5 minutes (8378.9 s + 110.2 s) |
-| commit 2d4a4e0 | 13.5 minutes | 78.6 minutes (4636.8 s + 79.2 s) |
-| commit 23c3602 again, right after 2d4a4e0 | 21.7 minutes | 131.2 minutes (7769.3 s + 100.2 s) |
+| commit cf7e60f | 24.5 minutes | 139.6 minutes (8266.9 s + 111.6 s) |
+| commit 23c3602, right after cf7e60f | 37.1 minutes | 232.9 minutes (13834.4 s + 139.2 s) |
 
-The CPU time of 2d4a4e0 is 0.556 of the first run of 23c3602 and 0.599 of the second, within the target of 0.6 both times but only just against the run beside it. The two runs of the same commit differ by 7%, so a ratio on this machine holds to within a few hundredths, and the run took 13.5 minutes, within the 30 minutes that the specification aims for on 8 cores. The longest single run was the receive run at ff_cold, 6.4 minutes, well within the bound of 25 minutes, and the whole run within the bound of 60 minutes. Each bench's `minutes` is at least three times its longest run here.
+The CPU time of cf7e60f is 0.5996 of that of 23c3602, within the target of 0.6 by less than the 7% by which two runs of 23c3602 differed on the machine of 2d4a4e0, so the ratio holds only to within a few hundredths. The run took 24.5 minutes, within the 30 minutes that the specification aims for on 8 cores, and the whole run is within the bound of 60 minutes. The longest single run was the wakeup run at ff_cold, 23.0 minutes, within the bound of 25 minutes by 2 minutes on this machine. Each bench's `minutes` is at least three times its longest run here. The powerdown bench's running-clock window is paid for by the 30 wake-up clock periods that the bench dropped (design notes, clock left running in power-down).
 
-The cuts, in the order of their yield:
+The cuts that brought 2d4a4e0 to 0.556 and 0.599 of two runs of 23c3602 on its machine, in the order of their yield, with the CPU times of those runs:
 - The receive bench runs the receive deck once a corner and compares the model with it, so the model bench and its 170 ns chain, which repeated the receive deck, are gone. The five receive runs took 1609 s with the model's block runs in them, against 1789 s for the receive runs and 1984 s for the model runs of 23c3602.
 - The wakeup run ends 10.7 ns after READY instead of 105 ns, with the final values read within 0.1 mV of those of the longer window at every corner (design notes). The five runs took 1770 s against 2989 s.
 - The iq and offset operating points start from nodesets of the receiver's rest voltages and converge by Newton, without dynamic gmin stepping, with the same figures. The 150 iq samples took 453 s against 960 s.
