@@ -1774,6 +1774,13 @@ reads 5.43 uA with the clock running, 4.56 uA with the pins low and
 4.17 uA with them high. About 0.9 uA of the running clock's share remains,
 drawn by the gate's own clock inverters, which still follow CLK.
 
+The running clock is read with the pins low only. In the CI run of commit
+cf7e60f it added 0.87 uA to VDD and nothing to VDDLO, while the pins high
+drew 0.41 uA less from VDDLO and 0.01 uA more from VDD than the pins low.
+By that sum the running clock with the pins high would read about 5.03 uA,
+under the 5.43 uA of the state that the bench runs. This sum was not
+simulated.
+
 At the bench's 20 ns step limit the charge of each clock period depends on
 where the steps fall. A copy that integrated each supply current in the
 circuit read 23.10 and 21.84 uA from VDD in alternate runs of about nine
