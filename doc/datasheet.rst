@@ -193,6 +193,9 @@ what was simulated:
   simulated as extracted from its layout in every testbench that holds it.
   The other analog blocks are schematics with estimated wire loads.
 - The wakeup testbench co-simulates the sequencer through d_cosim. The
+  co-simulated sequencer is reset only by a falling EN, so a simulation must
+  start with EN high and drop it before the first wake-up. With EN low from
+  the start, LNA_EN, CLAMP and READY never change. The
   powerdown testbench simulates the sequencer as the PDK's standard cells,
   from the netlist of its OpenROAD flow, so that their leakage counts.
 - The LO pin load comes from a testbench of the LO buffer alone, on the

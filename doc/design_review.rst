@@ -358,3 +358,9 @@ DR37 are repaired in the next cycle and are not in this table yet.
      - EN gates the clock at the tree's root through sg13g2_lgcp_1.
      - The powerdown and powerdown_clock rows in the CI run of commit
        cf7e60f.
+   * - DR39
+     - The datasheet did not say that the co-simulated sequencer resets only
+       on a falling EN.
+     - low
+     - The datasheet says to start with EN high and drop it.
+     - None; a document change.
